@@ -1,0 +1,1 @@
+package ifneeded arkos 0.1 [list source [file join $dir arkos.tcl]]

@@ -1,0 +1,380 @@
+set root [file dirname [file dirname [file normalize [info script]]]]
+
+# size checks and drawing procedures of the cell schematics; the script's
+# own command line part is left out, so it writes nothing
+proc load_procedures {path} {
+    if {![file readable $path]} {
+        puts stderr "bench: missing $path"
+        exit 1
+    }
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    set command {}
+    foreach line [split $text \n] {
+        append command $line \n
+        if {![info complete $command]} {
+            continue
+        }
+        if {[regexp {^\s*([^#\s]\S*)} $command -> word]} {
+            if {$word ni {proc set}} {
+                break
+            }
+            uplevel #0 $command
+        }
+        set command {}
+    }
+    foreach name {fail number check_sizes read_sizes symbol_pins terminal label text_object} {
+        if {[info procs $name] eq {}} {
+            puts stderr "bench: $path defines no procedure $name"
+            exit 1
+        }
+    }
+}
+load_procedures [file join $root scripts schematic.tcl]
+
+proc fail {message} {
+    puts stderr "bench: $message"
+    exit 1
+}
+
+set benches {ota_a ota_b ota_r ota_g}
+set bias_keys {tail fold margin_p margin_n}
+
+# res_xhigh_po_0p35, ohm per um of length
+set resistance_per_um 7367.0
+
+# vgnd replica: native unit diode over a fixed resistor
+set replica {device nfet_05v0_nvt w 10 l 2 resistor 108.6 current 0.5u}
+
+# pins of the xschem device sources
+set source_pins {p {0 -30} m {0 30}}
+
+set control {.control
+op
+let idd_ua = i(vmeas) * 1e6
+let vgnd_v = v(vgnd)
+print idd_ua vgnd_v
+
+* output held at vgnd
+dc vx -0.4 0.4 0.002
+let k0 = 200
+let vin = v(inp) - v(vgnd)
+let n = length(vin)
+let g = deriv(i(vo))
+let gm_us = g[k0] * 1e6
+print gm_us
+let gfixed = abs(g / g[k0])
+let k = k0
+while k < n - 1
+  if gfixed[k + 1] < 0.5
+    break
+  end
+  let k = k + 1
+end
+let e_pos_mv = vin[k] * 1e3
+let k = k0
+while k > 0
+  if gfixed[k - 1] < 0.5
+    break
+  end
+  let k = k - 1
+end
+let e_neg_mv = vin[k] * 1e3
+print e_pos_mv e_neg_mv
+meas dc offset_v when i(vo)=0
+let offset_mv = offset_v * 1e3
+print offset_mv
+
+* output following the input
+alterparam tr=1
+reset
+dc vx -0.4 0.4 0.002
+let k0 = 200
+let vin = v(inp) - v(vgnd)
+let n = length(vin)
+let gtrack = deriv(i(vo))
+let err = abs(gtrack / gtrack[k0] - 1)
+let k = k0
+while k < n - 1
+  if err[k + 1] > 0.05
+    break
+  end
+  let k = k + 1
+end
+let range_pos_mv = vin[k] * 1e3
+let k = k0
+while k > 0
+  if err[k - 1] > 0.05
+    break
+  end
+  let k = k - 1
+end
+let range_neg_mv = vin[k] * 1e3
+let range_mv = range_pos_mv
+if -range_neg_mv < range_mv
+  let range_mv = -range_neg_mv
+end
+print range_pos_mv range_neg_mv range_mv
+
+* output conductance, inputs at vgnd
+alterparam tr=0
+reset
+dc vo -0.01 0.01 0.001
+let gout = -deriv(i(vo))
+let gain = dc1.gm_us * 1e-6 / gout[10]
+print gain
+
+ac lin 1 100k 100k
+let phase_mrad = phase(i(vo)) * 1e3
+print phase_mrad
+.endc}
+
+# inputs
+proc read_bias {path} {
+    set reader [interp create]
+    try {
+        $reader eval [list source $path]
+        if {![$reader eval {info exists bias}]} {
+            error "$path does not set bias"
+        }
+        set bias [$reader eval {set bias}]
+    } on error message {
+        error "cannot read $path: $message"
+    } finally {
+        interp delete $reader
+    }
+    return $bias
+}
+
+proc check_bias {path bias} {
+    if {[catch {dict size $bias}]} {
+        error "$path: bias is not a dict"
+    }
+    foreach key [dict keys $bias] {
+        if {$key ni $::bias_keys} {
+            error "$path: unknown bias key \"$key\" (known: [join $::bias_keys {, }])"
+        }
+    }
+    foreach key $::bias_keys {
+        if {![dict exists $bias $key]} {
+            error "$path: missing bias key $key"
+        }
+        set value [dict get $bias $key]
+        set unit [expr {[string match margin_* $key] ? "V" : "A"}]
+        if {![regexp {^[0-9]*\.?[0-9]+(?:[eE][-+]?[0-9]+)?$} $value] || $value <= 0} {
+            error "$path: bias $key must be a positive number in $unit, got \"$value\""
+        }
+    }
+    return $bias
+}
+
+# cell symbol pins, in netlist order
+proc cell_pins {cell} {
+    set path [file join $::root cells $cell $cell.sym]
+    if {![file readable $path]} {
+        error "missing cell symbol $path"
+    }
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    set pins [dict create]
+    foreach line [split $text \n] {
+        if {[regexp {^B 5 (\S+) (\S+) (\S+) (\S+) \{.*name=(\w+)} $line -> x0 y0 x1 y1 name]} {
+            dict set pins $name [list [number [expr {($x0 + $x1) / 2.0}]] [number [expr {($y0 + $y1) / 2.0}]]]
+        }
+    }
+    set expected [dict keys $::ports]
+    if {[dict keys $pins] ne $expected} {
+        error "$path: pins [dict keys $pins], expected $expected"
+    }
+    return $pins
+}
+
+# resistor length that drops a margin at a current, on the 0.1 um grid
+proc margin_length {path key margin current} {
+    set length [format %.1f [expr {$margin / $current / $::resistance_per_um}]]
+    if {$length <= 0} {
+        error "$path: bias $key of $margin V gives a resistor shorter than 0.05 um"
+    }
+    return $length
+}
+
+# schematic text
+proc escape {text} {
+    string map [list \\ \\\\ \" \\\" \{ \\\{ \} \\\}] $text
+}
+
+# stubs leave a pin away from the symbol's centre, along the longer offset
+proc stub_direction {x y} {
+    if {abs($y) > abs($x)} {
+        return [list 0 [expr {$y < 0 ? -1 : 1}]]
+    }
+    list [expr {$x < 0 ? -1 : 1}] 0
+}
+
+# instance line, then a stub and label on each pin; nets are given in
+# the symbol's pin order, which is the order of the netlist
+proc draw {instance pins order nets x y} {
+    set lines [list $instance]
+    foreach pin $order net $nets {
+        lassign [dict get $pins $pin] px py
+        lappend lines {*}[terminal [expr {$x + $px}] [expr {$y + $py}] {*}[stub_direction $px $py] $net]
+    }
+    return $lines
+}
+
+# the kit's format would add diffusion areas and squares that differ from
+# the model's defaults, so the bias devices name L, W and nf alone
+proc fet {device name nets l w x y} {
+    set instance [join [list \
+        "C {sky130_fd_pr/$device.sym} $x $y 0 0 \{name=$name" \
+        "L=$l" \
+        "W=$w" \
+        "nf=1" \
+        "mult=1" \
+        "model=$device" \
+        "spiceprefix=X" \
+        "format=\"@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf\"\}"] \n]
+    set pins [symbol_pins $device]
+    draw $instance $pins [dict keys $pins] $nets $x $y
+}
+
+proc resistor {name nets l x y} {
+    set device res_xhigh_po_0p35
+    set instance [join [list \
+        "C {sky130_fd_pr/$device.sym} $x $y 0 0 \{name=$name" \
+        "W=0.35" \
+        "L=$l" \
+        "mult=1" \
+        "model=$device" \
+        "spiceprefix=X\}"] \n]
+    set pins [symbol_pins $device]
+    draw $instance $pins [dict keys $pins] $nets $x $y
+}
+
+proc ideal {symbol name nets attributes x y} {
+    draw "C {$symbol.sym} $x $y 0 0 \{name=$name $attributes\}" $::source_pins {p m} $nets $x $y
+}
+
+proc bench_text {bench cell sizes bias} {
+    set ::label_count 0
+    set path cells/$cell/sizes.tcl
+    set tail [dict get $sizes tail]
+    set source [dict get $sizes source]
+    set ncasc [dict get $sizes ncasc]
+    set pcasc [dict get $sizes pcasc]
+    set fold [dict get $bias fold]
+    set ncasc_length [margin_length $path margin_n [dict get $bias margin_n] [expr {$fold / [dict get $ncasc units]}]]
+    set pcasc_length [margin_length $path margin_p [dict get $bias margin_p] [expr {$fold / [dict get $pcasc units]}]]
+    set title "** $bench: transconductance, linear range, gain, offset, current and phase of $cell"
+
+    set lines [list $::header {G {}} {K {}} {V {}} {S {}} {E {}}]
+    lappend lines [text_object "generated by scripts/bench.tcl from cells/$cell/sizes.tcl, edits are overwritten" -1200 -860 0.4]
+    lappend lines "C {code_shown.sym} -1200 -800 0 0 {name=title only_toplevel=true place=header value=\"[escape $title]\"}"
+
+    # device under test
+    set instance "C {$cell/$cell.sym} 600 -260 0 0 {name=xdut}"
+    lappend lines {*}[draw $instance [cell_pins $cell] [dict keys $::ports] \
+        {inp vgnd out vbn vbp vcp vcn vdd_dut 0} 600 -260]
+
+    set y -560
+    lappend lines [text_object supply -1200 [expr {$y - 100}] 0.3]
+    lappend lines {*}[ideal vsource Vdd {vdd 0} {value="\{vdd\}" savecurrent=false} -1140 $y]
+    lappend lines {*}[ideal vsource Vmeas {vdd vdd_dut} {value=0 savecurrent=false} -920 $y]
+
+    set y -260
+    lappend lines [text_object "bias pins at nominal currents" -1200 [expr {$y - 100}] 0.3]
+    lappend lines {*}[fet nfet_01v8_lvt bn {vbn vbn 0 0} [dict get $tail l] [dict get $tail w] -1160 $y]
+    lappend lines {*}[ideal isource Ibn {vdd vbn} [format {value="\{itail / %d\}"} [dict get $tail units]] -900 $y]
+    lappend lines {*}[fet pfet_01v8_lvt bp {vbp vbp vdd vdd} [dict get $source l] [dict get $source w] -700 $y]
+    lappend lines {*}[ideal isource Ibp {vbp 0} [format {value="\{(itail + ifold) / %d\}"} [dict get $source units]] -440 $y]
+
+    set y 40
+    lappend lines [text_object "cascode gates, margins from a current that follows temperature as the bias cell will" \
+        -1200 [expr {$y - 100}] 0.3]
+    lappend lines {*}[fet nfet_01v8_lvt cn {vcn vcn rcn 0} [dict get $ncasc l] [dict get $ncasc w] -1160 $y]
+    lappend lines {*}[resistor rcn {rcn 0 0} $ncasc_length -900 $y]
+    lappend lines {*}[ideal asrc Bcn {vdd vcn} [format {function="I=\{ifold / %d\} * ratio"} [dict get $ncasc units]] -700 $y]
+    lappend lines {*}[fet pfet_01v8_lvt cp {vcp vcp rcp vdd} [dict get $pcasc l] [dict get $pcasc w] -520 $y]
+    lappend lines {*}[resistor rcp {vdd rcp 0} $pcasc_length -260 $y]
+    lappend lines {*}[ideal asrc Bcp {vcp 0} [format {function="I=\{ifold / %d\} * ratio"} [dict get $pcasc units]] -60 $y]
+
+    set y 340
+    lappend lines [text_object "vgnd replica: native gate-source voltage plus tail headroom and margin" \
+        -1200 [expr {$y - 100}] 0.3]
+    dict with ::replica {
+        lappend lines {*}[fet $device rn {vgnd vgnd rr 0} $l $w -1160 $y]
+        lappend lines {*}[resistor rr {rr 0 0} $resistor -900 $y]
+        lappend lines {*}[ideal asrc Brn {vdd vgnd} "function=\"I=$current * ratio\"" -700 $y]
+    }
+
+    # the output source is the template's behavioural E source, so it uses
+    # the two-pin asrc symbol rather than the four-pin vcvs
+    set y 640
+    lappend lines [text_object "input and output drive" -1200 [expr {$y - 100}] 0.3]
+    lappend lines {*}[ideal vsource Vx {inp vgnd} {value="dc 0 ac 1" savecurrent=false} -1140 $y]
+    lappend lines {*}[ideal asrc Eo {ob 0} "function=\"[escape {vol='v(vgnd) + tr * (v(inp) - v(vgnd))'}]\"" -920 $y]
+    lappend lines {*}[ideal vsource Vo {out ob} {value=0 savecurrent=false} -700 $y]
+
+    # models and analyses; make sim and signoff set vdd after this line
+    lappend lines "C {sky130_fd_pr/corner.sym} 1000 -860 0 0 {name=CORNER only_toplevel=true corner=tt}"
+    set code [join [list \
+        ".param vdd=1.2" \
+        ".param itail=[dict get $bias tail] ifold=$fold tpow=1" \
+        ".param ratio='pow((temper + 273.15) / 300.15, tpow)'" \
+        ".param tr=0" \
+        "" \
+        $::control] \n]
+    lappend lines "C {code_shown.sym} 1000 -640 0 0 {name=control only_toplevel=true value=\"[escape $code]\"}"
+    return "[join $lines \n]\n"
+}
+
+proc generate {bench} {
+    set cell arkos_$bench
+    set path [file join $::root cells $cell sizes.tcl]
+    set sizes [check_sizes $path [read_sizes $path]]
+    set bias [check_bias $path [read_bias $path]]
+    return [bench_text $bench $cell $sizes $bias]
+}
+
+# command line: [-check] [bench ...]
+set check 0
+set chosen {}
+foreach word $argv {
+    switch -glob -- $word {
+        -check {set check 1}
+        -* {fail "unknown option $word (known: -check)"}
+        default {lappend chosen $word}
+    }
+}
+if {$chosen eq {}} {
+    set chosen $benches
+}
+
+set stale {}
+foreach bench $chosen {
+    if {[catch {generate $bench} text]} {
+        fail $text
+    }
+    set target [file join $root benches $bench.sch]
+    if {$check} {
+        set old {}
+        if {[file readable $target]} {
+            set channel [open $target]
+            set old [read $channel]
+            close $channel
+        }
+        if {$old ne $text} {
+            lappend stale $bench
+        }
+        continue
+    }
+    set channel [open $target w]
+    puts -nonewline $channel $text
+    close $channel
+    puts "wrote $target"
+}
+if {$stale ne {}} {
+    fail "out of date with sizes.tcl: [join $stale {, }]"
+}

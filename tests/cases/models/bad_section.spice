@@ -1,0 +1,3 @@
+* no such section
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice nosuch
+.end

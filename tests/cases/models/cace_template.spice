@@ -1,0 +1,3 @@
+* datasheet template
+.lib CACE{PDK_ROOT}/CACE{PDK}/libs.tech/combined/sky130.lib.spice CACE{corner}
+.end

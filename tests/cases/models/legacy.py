@@ -1,0 +1,3 @@
+import os
+
+models = os.path.join(os.environ["PDK_ROOT"], "sky130A", "libs.tech", "ngspice", "sky130.lib.spice")

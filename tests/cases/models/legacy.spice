@@ -1,0 +1,3 @@
+* legacy library
+.lib $PDK_ROOT/sky130A/libs.tech/ngspice/sky130.lib.spice tt
+.end

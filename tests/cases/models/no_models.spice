@@ -1,0 +1,3 @@
+* no models
+r1 a 0 1k
+.end

@@ -1,0 +1,3 @@
+* wrong kit
+.lib $PDK_ROOT/nokit/libs.tech/combined/sky130.lib.spice tt
+.end

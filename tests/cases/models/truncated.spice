@@ -1,0 +1,2 @@
+* library card cut short
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice
