@@ -18,10 +18,11 @@ CROSSINGS = {
     "ff_high_passives": dict(process="ff", vdd=1.2, temp=27, res="high", cap="high"),
 }
 RESCAP = {"nom": "typical", "low": "low", "high": "high"}
+LIBRARY = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined/sky130.lib.spice"
 
 
 def header(models, crossing):
-    text = (models / "sky130.lib.spice").read_text()
+    text = LIBRARY.read_text()
     section = re.search(r"^\.lib %s\n(.*?)^\.endl %s" % (crossing["process"], crossing["process"]), text, re.S | re.M)
     if not section:
         raise SystemExit(f"crossings: section {crossing['process']} missing from the model library")
@@ -66,7 +67,7 @@ def main(argv=None):
     parser.add_argument("--jobs", type=int, default=2)
     parser.add_argument("benches", nargs="*", default=["ota_a", "ota_b", "ota_r", "ota_g"])
     args = parser.parse_args(argv)
-    models = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.tech" / "combined"
+    models = LIBRARY.parent
     netlists = sorted((ROOT / args.netlists).glob("arkos_ota_*.spice"))
     if not netlists:
         raise SystemExit(f"crossings: no cell netlists in {args.netlists}")

@@ -325,6 +325,11 @@ proc bench_text {bench cell sizes bias} {
         ".param ratio='pow((temper + 273.15) / 300.15, tpow)'" \
         ".param tr=0" \
         "" \
+        "* dynamic gmin stepping took some mismatch samples to a false dc solution" \
+        "* with internal nodes near -0.8 V, so a point that fails to converge must" \
+        "* fall back to source stepping or stop the run instead" \
+        ".option gminsteps=0" \
+        "" \
         $::control] \n]
     lappend lines "C {code_shown.sym} 1000 -640 0 0 {name=control only_toplevel=true value=\"[escape $code]\"}"
     return "[join $lines \n]\n"
