@@ -56,14 +56,20 @@ let idd_ua = i(vmeas) * 1e6
 let vgnd_v = v(vgnd)
 print idd_ua vgnd_v
 
+* slow ramps stand in for dc sweeps, because in the kit's hspice mode
+* every dc point fell back to gmin stepping, which left some mismatch
+* samples on a false solution with internal nodes near -0.8 V
 * output held at vgnd
-dc vx -0.4 0.4 0.002
+tran 10u 5m 1m 10u
+linearize
 let k0 = 200
 let vin = v(inp) - v(vgnd)
 let n = length(vin)
-let g = deriv(i(vo))
+let io = i(vo)
+let g = deriv(io) / deriv(vin)
 let gm_us = g[k0] * 1e6
 print gm_us
+set gm0 = "$&gm_us"
 let gfixed = abs(g / g[k0])
 let k = k0
 while k < n - 1
@@ -82,18 +88,29 @@ while k > 0
 end
 let e_neg_mv = vin[k] * 1e3
 print e_pos_mv e_neg_mv
-meas dc offset_v when i(vo)=0
-let offset_mv = offset_v * 1e3
-print offset_mv
+let k = 0
+let found = 0
+while k < n - 1
+  if io[k] * io[k + 1] <= 0
+    let found = 1
+    break
+  end
+  let k = k + 1
+end
+if found
+  let offset_mv = (vin[k] - io[k] * (vin[k + 1] - vin[k]) / (io[k + 1] - io[k])) * 1e3
+  print offset_mv
+end
 
 * output following the input
 alterparam tr=1
 reset
-dc vx -0.4 0.4 0.002
+tran 10u 5m 1m 10u
+linearize
 let k0 = 200
 let vin = v(inp) - v(vgnd)
 let n = length(vin)
-let gtrack = deriv(i(vo))
+let gtrack = deriv(i(vo)) / deriv(vin)
 let err = abs(gtrack / gtrack[k0] - 1)
 let k = k0
 while k < n - 1
@@ -119,10 +136,14 @@ print range_pos_mv range_neg_mv range_mv
 
 * output conductance, inputs at vgnd
 alterparam tr=0
+alterparam sx=0
+alterparam so=1
 reset
-dc vo -0.01 0.01 0.001
-let gout = -deriv(i(vo))
-let gain = dc1.gm_us * 1e-6 / gout[10]
+tran 10u 5m 1m 10u
+linearize
+let vout = v(out) - v(ob)
+let gout = -deriv(i(vo)) / deriv(vout)
+let gain = $gm0 * 1e-6 / gout[200]
 print gain
 
 ac lin 1 100k 100k
@@ -313,9 +334,9 @@ proc bench_text {bench cell sizes bias} {
     # the two-pin asrc symbol rather than the four-pin vcvs
     set y 640
     lappend lines [text_object "input and output drive" -1200 [expr {$y - 100}] 0.3]
-    lappend lines {*}[ideal vsource Vx {inp vgnd} {value="dc 0 ac 1" savecurrent=false} -1140 $y]
+    lappend lines {*}[ideal vsource Vx {inp vgnd} {value="dc 0 ac 1 pwl(0 0 1m \{-0.4 * sx\} 5m \{0.4 * sx\})" savecurrent=false} -1140 $y]
     lappend lines {*}[ideal asrc Eo {ob 0} "function=\"[escape {vol='v(vgnd) + tr * (v(inp) - v(vgnd))'}]\"" -920 $y]
-    lappend lines {*}[ideal vsource Vo {out ob} {value=0 savecurrent=false} -700 $y]
+    lappend lines {*}[ideal vsource Vo {out ob} {value="dc 0 pwl(0 0 1m \{-0.01 * so\} 5m \{0.01 * so\})" savecurrent=false} -700 $y]
 
     # models and analyses; make sim and signoff set vdd after this line
     lappend lines "C {sky130_fd_pr/corner.sym} 1000 -860 0 0 {name=CORNER only_toplevel=true corner=tt}"
@@ -323,12 +344,7 @@ proc bench_text {bench cell sizes bias} {
         ".param vdd=1.2" \
         ".param itail=[dict get $bias tail] ifold=$fold tpow=1" \
         ".param ratio='pow((temper + 273.15) / 300.15, tpow)'" \
-        ".param tr=0" \
-        "" \
-        "* dynamic gmin stepping took some mismatch samples to a false dc solution" \
-        "* with internal nodes near -0.8 V, so a point that fails to converge must" \
-        "* fall back to source stepping or stop the run instead" \
-        ".option gminsteps=0" \
+        ".param tr=0 sx=1 so=0" \
         "" \
         $::control] \n]
     lappend lines "C {code_shown.sym} 1000 -640 0 0 {name=control only_toplevel=true value=\"[escape $code]\"}"

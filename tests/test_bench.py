@@ -251,9 +251,9 @@ def expected_elements():
         "Xrn": "vgnd vgnd rr 0 sky130_fd_pr__nfet_05v0_nvt L=2 W=10 nf=1",
         "Xrr": "rr 0 0 sky130_fd_pr__res_xhigh_po_0p35 L=108.6 mult=1 m=1",
         "Brn": "vdd vgnd I=0.5u * ratio",
-        "Vx": "inp vgnd dc 0 ac 1",
+        "Vx": "inp vgnd dc 0 ac 1 pwl(0 0 1m {-0.4 * sx} 5m {0.4 * sx})",
         "Eo": "ob 0 vol='v(vgnd) + tr * (v(inp) - v(vgnd))'",
-        "Vo": "out ob 0",
+        "Vo": "out ob dc 0 pwl(0 0 1m {-0.01 * so} 5m {0.01 * so})",
     }
 
 
@@ -271,7 +271,7 @@ def test_netlist(project):
     assert elements == expected_elements()
     params = re.findall(r"^\.param .*$", body, re.M)
     assert params == [".param vdd=1.2", f".param itail={BIAS['tail']} ifold={BIAS['fold']} tpow=1",
-                      ".param ratio='pow((temper + 273.15) / 300.15, tpow)'", ".param tr=0"]
+                      ".param ratio='pow((temper + 273.15) / 300.15, tpow)'", ".param tr=0 sx=1 so=0"]
     assert re.findall(r"^\.lib (\S+) (\S+)$", body, re.M) == [
         (str(Path(os.environ["PDK_ROOT"]) / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"), "tt")]
     assert "\n.endc\n" in text and lines[-1] == ".end"

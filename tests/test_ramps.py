@@ -1,0 +1,66 @@
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+
+import crosscheck  # noqa: E402
+
+# the same figures from dc sweeps, without the hspice mode in which those sweeps fail
+DC_CONTROL = """.control
+dc vx -0.4 0.4 0.002
+let vin = v(inp) - v(vgnd)
+let g = deriv(i(vo))
+let gm_us = g[200] * 1e6
+print gm_us
+meas dc offset_v when i(vo)=0
+let offset_mv = offset_v * 1e3
+print offset_mv
+alterparam tr=1
+reset
+dc vx -0.4 0.4 0.002
+let vin = v(inp) - v(vgnd)
+let gtrack = deriv(i(vo))
+let err = abs(gtrack / gtrack[200] - 1)
+let k = 200
+while k < 400
+  if err[k + 1] > 0.05
+    break
+  end
+  let k = k + 1
+end
+let range_pos_mv = vin[k] * 1e3
+print range_pos_mv
+alterparam tr=0
+reset
+dc vo -0.01 0.01 0.001
+let gout = -deriv(i(vo))
+let gain = dc1.gm_us * 1e-6 / gout[10]
+print gain
+"""
+
+
+def run(text, folder, spiceinit):
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(spiceinit)
+    (folder / "deck.spice").write_text(text)
+    result = subprocess.run(["ngspice", "-b", "deck.spice"], cwd=folder, capture_output=True, text=True, timeout=900)
+    assert result.returncode == 0, result.stdout + result.stderr
+    return crosscheck.figures(result.stdout)
+
+
+@pytest.mark.built
+def test_ramps_agree_with_dc_sweeps_for_ota_g_at_tt():
+    deck = crosscheck.simdeck("ota_g", "tt")
+    work = ROOT / "build" / "ramps"
+    ramps = run(deck.read_text(), work / "ramps", "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n")
+    text = crosscheck.replace_control(deck.read_text(), DC_CONTROL)
+    sweeps = run(text, work / "sweeps", "set num_threads=1\nset ng_nomodcheck\n")
+    for name in ("gm_us", "gain"):
+        assert crosscheck.need(ramps, name) == pytest.approx(crosscheck.need(sweeps, name), rel=0.02), name
+    assert crosscheck.need(ramps, "offset_mv") == pytest.approx(crosscheck.need(sweeps, "offset_mv"), abs=0.05)
+    assert abs(crosscheck.need(ramps, "range_pos_mv") - crosscheck.need(sweeps, "range_pos_mv")) <= 4
