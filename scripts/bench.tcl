@@ -44,8 +44,13 @@ set bias_keys {tail fold margin_p margin_n}
 # res_xhigh_po_0p35, ohm per um of length
 set resistance_per_um 7367.0
 
-# vgnd replica: native unit diode over a fixed resistor
-set replica {device nfet_05v0_nvt w 10 l 2 resistor 108.6 current 0.5u}
+# sense resistor of the margin currents, um
+set sense_length 100
+
+# vgnd replica: native unit diode over a resistor. Its current goes as the
+# absolute temperature to the power 0.8 rather than 1, because a fully PTAT
+# margin left the cold corners short below vgnd and the hot ones above it.
+set replica {device nfet_05v0_nvt w 10 l 2 resistor 108.6 current 0.5u power 0.8}
 
 # pins of the xschem device sources
 set source_pins {p {0 -30} m {0 30}}
@@ -311,15 +316,23 @@ proc bench_text {bench cell sizes bias} {
     lappend lines {*}[fet pfet_01v8_lvt bp {vbp vbp vdd vdd} [dict get $source l] [dict get $source w] -700 $y]
     lappend lines {*}[ideal isource Ibp {vbp 0} [format {value="\{(itail + ifold) / %d\}"} [dict get $source units]] -440 $y]
 
+    # the bias cell makes its currents from a poly resistor, so each margin
+    # current here goes as the absolute temperature over a sensed resistance,
+    # and the margins, current times resistance, keep out of the resistor corner
+    set y -120
+    lappend lines [text_object "sensed poly resistance, nominal at tt and 27 C" -1200 [expr {$y - 60}] 0.3]
+    lappend lines {*}[ideal vsource Vrs {rs 0} {value=1 savecurrent=false} -1140 $y]
+    lappend lines {*}[resistor rs {rs 0 0} $::sense_length -900 $y]
+
     set y 40
     lappend lines [text_object "cascode gates, margins from a current that follows temperature as the bias cell will" \
         -1200 [expr {$y - 100}] 0.3]
     lappend lines {*}[fet nfet_01v8_lvt cn {vcn vcn rcn 0} [dict get $ncasc l] [dict get $ncasc w] -1160 $y]
     lappend lines {*}[resistor rcn {rcn 0 0} $ncasc_length -900 $y]
-    lappend lines {*}[ideal asrc Bcn {vdd vcn} [format {function="I=\{ifold / %d\} * ratio"} [dict get $ncasc units]] -700 $y]
+    lappend lines {*}[ideal asrc Bcn {vdd vcn} [format {function="I=\{ifold / %d\} * ratio * rsense * (0 - i(vrs))"} [dict get $ncasc units]] -700 $y]
     lappend lines {*}[fet pfet_01v8_lvt cp {vcp vcp rcp vdd} [dict get $pcasc l] [dict get $pcasc w] -520 $y]
     lappend lines {*}[resistor rcp {vdd rcp 0} $pcasc_length -260 $y]
-    lappend lines {*}[ideal asrc Bcp {vcp 0} [format {function="I=\{ifold / %d\} * ratio"} [dict get $pcasc units]] -60 $y]
+    lappend lines {*}[ideal asrc Bcp {vcp 0} [format {function="I=\{ifold / %d\} * ratio * rsense * (0 - i(vrs))"} [dict get $pcasc units]] -60 $y]
 
     set y 340
     lappend lines [text_object "vgnd replica: native gate-source voltage plus tail headroom and margin" \
@@ -327,7 +340,7 @@ proc bench_text {bench cell sizes bias} {
     dict with ::replica {
         lappend lines {*}[fet $device rn {vgnd vgnd rr 0} $l $w -1160 $y]
         lappend lines {*}[resistor rr {rr 0 0} $resistor -900 $y]
-        lappend lines {*}[ideal asrc Brn {vdd vgnd} "function=\"I=$current * ratio\"" -700 $y]
+        lappend lines {*}[ideal asrc Brn {vdd vgnd} "function=\"I=$current * rratio * rsense * (0 - i(vrs))\"" -700 $y]
     }
 
     # the output source is the template's behavioural E source, so it uses
@@ -344,7 +357,9 @@ proc bench_text {bench cell sizes bias} {
         ".param vdd=1.2" \
         ".param itail=[dict get $bias tail] ifold=$fold tpow=1" \
         ".param ratio='pow((temper + 273.15) / 300.15, tpow)'" \
+        ".param rratio='pow((temper + 273.15) / 300.15, [dict get $::replica power])'" \
         ".param tr=0 sx=1 so=0" \
+        ".param rsense=[format %.6g [expr {$::resistance_per_um * $::sense_length}]]" \
         "" \
         $::control] \n]
     lappend lines "C {code_shown.sym} 1000 -640 0 0 {name=control only_toplevel=true value=\"[escape $code]\"}"

@@ -244,13 +244,15 @@ def expected_elements():
         "Ibp": f"vbp 0 {{(itail + ifold) / {units['source']}}}",
         "Xcn": f"vcn vcn rcn 0 sky130_fd_pr__nfet_01v8_lvt L={size('ncasc', 'l')} W={size('ncasc', 'w')} nf=1",
         "Xrcn": f"rcn 0 0 sky130_fd_pr__res_xhigh_po_0p35 L={margin_length('margin_n', 'ncasc')} mult=1 m=1",
-        "Bcn": f"vdd vcn I={{ifold / {units['ncasc']}}} * ratio",
+        "Bcn": f"vdd vcn I={{ifold / {units['ncasc']}}} * ratio * rsense * (0 - i(vrs))",
         "Xcp": f"vcp vcp rcp vdd sky130_fd_pr__pfet_01v8_lvt L={size('pcasc', 'l')} W={size('pcasc', 'w')} nf=1",
         "Xrcp": f"vdd rcp 0 sky130_fd_pr__res_xhigh_po_0p35 L={margin_length('margin_p', 'pcasc')} mult=1 m=1",
-        "Bcp": f"vcp 0 I={{ifold / {units['pcasc']}}} * ratio",
+        "Bcp": f"vcp 0 I={{ifold / {units['pcasc']}}} * ratio * rsense * (0 - i(vrs))",
         "Xrn": "vgnd vgnd rr 0 sky130_fd_pr__nfet_05v0_nvt L=2 W=10 nf=1",
         "Xrr": "rr 0 0 sky130_fd_pr__res_xhigh_po_0p35 L=108.6 mult=1 m=1",
-        "Brn": "vdd vgnd I=0.5u * ratio",
+        "Brn": "vdd vgnd I=0.5u * rratio * rsense * (0 - i(vrs))",
+        "Vrs": "rs 0 1",
+        "Xrs": "rs 0 0 sky130_fd_pr__res_xhigh_po_0p35 L=100 mult=1 m=1",
         "Vx": "inp vgnd dc 0 ac 1 pwl(0 0 1m {-0.4 * sx} 5m {0.4 * sx})",
         "Eo": "ob 0 vol='v(vgnd) + tr * (v(inp) - v(vgnd))'",
         "Vo": "out ob dc 0 pwl(0 0 1m {-0.01 * so} 5m {0.01 * so})",
@@ -271,7 +273,9 @@ def test_netlist(project):
     assert elements == expected_elements()
     params = re.findall(r"^\.param .*$", body, re.M)
     assert params == [".param vdd=1.2", f".param itail={BIAS['tail']} ifold={BIAS['fold']} tpow=1",
-                      ".param ratio='pow((temper + 273.15) / 300.15, tpow)'", ".param tr=0 sx=1 so=0"]
+                      ".param ratio='pow((temper + 273.15) / 300.15, tpow)'",
+                      ".param rratio='pow((temper + 273.15) / 300.15, 0.8)'", ".param tr=0 sx=1 so=0",
+                      ".param rsense=736700"]
     assert re.findall(r"^\.lib (\S+) (\S+)$", body, re.M) == [
         (str(Path(os.environ["PDK_ROOT"]) / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"), "tt")]
     assert "\n.endc\n" in text and lines[-1] == ".end"
