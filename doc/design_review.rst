@@ -36,8 +36,9 @@ Findings
      - serious
      - PMOS current sources carry DC only at the pair's drains, the signal folds into a cascoded NMOS mirror,
        and vgnd is a replica of the input stage.
-     - A linear-range row of each OTA at all five corners, and the crossings run.
-     - open, stage 1 (rows) and stage 6 (crossings)
+     - A linear-range row of OTA B, R and G at all five corners, and the crossings run of the
+       OTA benches (Transconductors, sections Measured figures and Crossings).
+     - rows covered: worst ranges 236, 236 and 166 mV; four crossing cases below their rows are listed
    * - R3. The gyrator OTAs as first planned give a Q near 4.
      - With D = 5 and about 5.6 uA a side, the simple output stage has an intrinsic gain of 10.8, which gives
        Q = 4.4 at 100.8 kHz. Longer devices reached a gain of 67 but moved the mirror poles down to 1.3 MHz to
@@ -45,7 +46,7 @@ Findings
      - serious
      - Cascoded folded output with an intrinsic gain of at least 100 for every OTA on a state node.
      - The OTA gain rows, and the locked ``inductor_q`` row.
-     - open, stage 1 (gain rows) and stage 3 (``inductor_q``)
+     - gain rows covered (worst 323, 119, 116, 167); ``inductor_q`` open, stage 3
    * - R4. Excess phase can make the inductor active.
      - With 1/Q = 1/Q0 - phi, a behavioural probe with Q0 = 40 gave Q = 67 with the mirror pole at 100 times the
        resonance, -8,800 at 40 times and -40 at 20 times.
@@ -79,8 +80,8 @@ Findings
      - serious
      - At most 160 uA at ``ff_hot`` (about 98 uA at ``tt``), and current-dependent quantities sized at
        ``ss_cold``.
-     - A current row of each OTA, and the locked ``supply_current`` row at every corner.
-     - open, stage 1 (OTA current rows) and stage 4 (``supply_current``)
+     - A current row of each OTA at every corner, and the locked ``supply_current`` row.
+     - OTA rows covered (worst 0.65, 8.99, 12.88, 10.83 uA); ``supply_current`` open, stage 4
    * - R8. The 30-sample rows had no statistical margin.
      - A 30-sample estimate of sigma spreads from 0.75 to 1.26 times the true value, so a design at exactly 1 %
        fails the ratio row about half of the time, and reassigned seeds can flip a met row.
@@ -96,7 +97,7 @@ Findings
      - Two faults: a removed n-well ring that LVS must catch, and a removed p+ ring that the project's own
        guard-ring deck must catch.
      - The two ``[[fault]]`` entries, and the deck's own pytest cases.
-     - open, stage 1
+     - covered: both faults fail their checks in sign-off
    * - R10. The study and sign-off used different double-scroll rules.
      - Counting ten side changes accepted the classic set from (0.1, 0, 0), which has exactly four turns in
        every visit, and the outer cycle. The sign-off classifier rejects both.
@@ -116,8 +117,8 @@ Findings
        10 uA, and grows to about 77 mV at 125 C. Degeneration can only raise it.
      - minor
      - OTA A stays undegenerated, and the other linear ranges are sized for E at 125 C.
-     - The OTA linear-range rows.
-     - open, stage 1
+     - The OTA linear-range rows; E of OTA A is printed at every corner.
+     - covered: E of A is 48 mV cold, 62 mV at ``tt``, 82 mV hot
    * - R13. The legacy model library rejects the plan's native size.
      - The older ``libs.tech/ngspice`` library holds the native device at nine sizes only and rejected W 20
        L 0.9. The combined library that sign-off uses accepts it, and the two differ strongly in the native
@@ -125,16 +126,17 @@ Findings
      - minor
      - One model library, the combined one, in every deck, and native units of the characterised sizes only.
      - ``tests/test_models.py``: every deck, template and fallback loads the combined library and no other.
-     - open, stage 1
+     - covered
 
 Second review cases
 -------------------
 
-The cases below come from a second review. Their analysis is to be filled in.
+A second review read the plan and the specification and ran no simulation.
+Each case was run here at the shortest level that shows it.
 
 .. list-table::
    :header-rows: 1
-   :widths: 14 24 7 24 21 10
+   :widths: 6 30 7 27 20 10
 
    * - Case
      - Failing case
@@ -143,32 +145,115 @@ The cases below come from a second review. Their analysis is to be filled in.
      - Test or run
      - Status
    * - 1
-     - Offsets of the degenerated OTAs against their area.
-     -
-     -
-     -
-     - to be filled
+     - The PMOS sources of the degenerated OTAs refer their threshold mismatch to the input by their
+       transconductance over the OTA's, 10 to 16 times. Over 30 samples at ``tt`` the offset sigma is
+       18.4 mV for B, 15.3 mV for R and 9.0 mV for G, where the double scroll tolerates a few mV in s.
+     - serious
+     - None yet. One correction current into v1 (trim or offset cancellation) is needed, because every
+       offset reduces to s. The per-device offset budget comes with the study.
+     - The stretch rows ``ota_b_offset``, ``ota_r_offset`` and ``ota_g_offset``.
+     - still open, listed as ``design:miss:offset_degenerated``
    * - 2
-     - No vgnd gives the native OTAs both input and output headroom at the hot corners.
-     -
-     -
-     -
-     - to be filled
+     - The L 0.5 um native pair left no vgnd with room for both the input and the output at the hot
+       corners, and a range bench that held the output at vgnd could not see it.
+     - serious
+     - The pair is built from ``nfet_05v0_nvt`` units at W 10 L 2, whose gate-source voltage stays
+       within about 0.05 V to 0.35 V over the corners. vgnd is a native replica, and the range is
+       measured with the output following the input.
+     - The range rows of B, R and G at all five corners; the crossings.
+     - fixed; the crossings at 1.14 V and 125 C are listed as ``design:miss:ota_crossings``
    * - 3
-     - The classifier accepts an orbit that has left the double scroll.
-     -
-     -
-     -
-     - to be filled
+     - A classifier that counts side changes over the whole window accepts an orbit that falls onto
+       the outer cycle midway, and a cut-off last visit can make a periodic orbit look aperiodic.
+     - serious
+     - The classifier counts complete visits only, needs the last 20 visits aperiodic and side changes
+       to the end of the run, and has a test that changes from double scroll to the outer cycle midway.
+     - The classifier tests (stage 2).
+     - not built yet, listed as ``design:unbuilt:classifier``
    * - 4
-     - The Q, ratio and asymmetry rows are measured without the real bias and vgnd.
-     -
-     -
-     -
-     - to be filled
+     - The nres and gyrator rows are closed with ideal bias and a chosen vgnd, while the chip has the
+       bias cell's currents (0.61 to 1.64 times typical) and the replica's vgnd.
+     - serious
+     - Every block bench is rerun from an ``arkos_bias`` instance at the same corner and sample once it
+       exists. The OTA benches already take their margins as the bias cell will (Transconductors,
+       section Bias in the testbenches).
+     - The nres and gyrator rows rerun with ``arkos_bias`` (stage 4).
+     - not built yet, listed as ``design:unbuilt:real_bias_benches``
    * - 5
-     - The reset is never tested on a 1 ms supply ramp.
-     -
-     -
-     -
-     - to be filled
+     - A reset that starts its delay once its devices conduct releases at about half supply on a 1 ms
+       ramp, and the state starts far from the origin.
+     - serious
+     - A start-up bench with 10 us and 1 ms ramps at every corner and a repeated power-up, and a row
+       that needs vdd, vgnd and v1 to v3 settled at release.
+     - The start-up bench (stage 4).
+     - not built yet, listed as ``design:unbuilt:startup_ramps``
+
+Review of the OTA notes
+-----------------------
+
+A third review read only the requirements, the plan and the OTA notes (Transconductors), after the
+change to the ``nfet_05v0_nvt`` pair and the smaller gyrator transconductance. It ran no simulation.
+Its findings and what was done with them:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 7 27 20 10
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - T1
+     - With C3 at 5 pF the gyrator's own Q is about A / 4.2 instead of A / 2.5, so a gain of 100 gives
+       24, below the planned 25 to 30 before any loss is added.
+     - serious
+     - The gain row of OTA G is 130, so that its own Q stays above 30.
+     - ``ota_g_gain`` (worst 167 at ``ss_cold``).
+     - fixed
+   * - T2
+     - v3 swings as the inductor current over gd, so halving gd doubles it, to about 3 E for the classic
+       orbit. The range row of OTA G was set for gd at 24.8 uA/V.
+     - serious
+     - None within 14 uA: about 7.8 uA a side would hold 4 E. The swing is rechecked with the
+       normalisation in stage 2.
+     - The stretch row ``ota_g_range_v3`` (4 E at 125 C, 308 mV), measured 166 mV.
+     - still open, listed as ``design:miss:ota_g_v3_swing``
+   * - T3
+     - Offsets are set by the DC current sources over G.
+     - serious
+     - As case 1.
+     - As case 1.
+     - still open, listed
+   * - T4
+     - At 1.14 V and -40 C the window for 3 E is thin.
+     - moderate
+     - The replica current follows absolute temperature to the power 0.8.
+     - The rows at ``ss_cold`` and ``fs_cold`` (236 mV and above) and the crossings.
+     - fixed at the corners; one crossing listed
+   * - T5
+     - One replica current density serves pairs whose current a side spans 30 times.
+     - moderate
+     - The replica is measured in every row with each pair's own density.
+     - The range rows.
+     - measured in the range rows, which pass; the bias cell keeps the same replica
+   * - T6
+     - OTA A's fold current was below its tail, so its folded branch was cut off beyond about 1.1 E.
+     - moderate
+     - Fold current 0.20 uA against a tail of 0.135 uA a side.
+     - ``benches/branches.py``: each source carries at least the whole tail at every corner.
+     - fixed
+   * - T7
+     - A 5 pF C3 is four times as sensitive to fixed parasitics (0.2 pF of load is 4 %), and its mismatch
+       between copies doubles.
+     - moderate
+     - None yet; C3 and its parasitics are measured with the gyrator.
+     - The gyrator bench and ``resonance_spread`` (stage 3).
+     - open, stage 3
+   * - T8
+     - The notes did not say in numbers what the bias cell must reproduce.
+     - minor
+     - The margins, their temperature laws and vgnd are given in the OTA notes.
+     - Rerun with ``arkos_bias`` (stage 4).
+     - fixed in the notes; the rerun is listed as ``design:unbuilt:real_bias_benches``

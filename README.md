@@ -57,15 +57,23 @@ Every deck, template and fallback loads the PDK's combined model library, `libs.
 
 The requirements name CACE for the datasheets. CACE is not used in stage 1, and `make sim` is the plain-ngspice fallback. PyPI serves CACE (`pip index versions cace` lists versions up to 2.13.0, and `pip download cace --no-deps` fetched `cace-2.13.0-py3-none-any.whl`), but it is not installed yet.
 
+Three scripts in `benches/` characterise the OTAs beyond the sign-off rows. None of them runs in CI except through the `built` tests. Their results and the runs that made them are in the design notes, chapter Transconductors.
+
+| Script | Output |
+|---|---|
+| `python3 benches/crosscheck.py all` | gm of `arkos_ota_g` against a hand calculation, offset sigma of `arkos_ota_a` against the Pelgrom estimate |
+| `python3 benches/branches.py` | current of each branch of every OTA at the five corners, schematic netlists |
+| `python3 benches/crossings.py --netlists build/signoff/arkos/netlists` | every OTA bench at the four crossings, on the netlists extracted by a sign-off run |
+
 ## Repository
 
 | Folder | Contents |
 |---|---|
 | `lib/arkos/` | the Magic Tcl package `arkos` |
 | `cells/NAME/` | schematic, symbol, sizes and layout script of each cell |
-| `benches/` | xschem testbenches |
+| `benches/` | xschem testbenches (generated from the sizes by `scripts/bench.tcl`) and characterisation scripts |
 | `rules/` | the project's guard-ring deck (KLayout Python) |
 | `signoff/` | `arkos.toml`, the locked `arkos.limits.toml`, `pending` |
 | `scripts/` | netlisting and schematic generation |
-| `tests/` | tcltest and pytest suites, `cases/` (own inputs), `fixtures/` (files from elsewhere), `faults/` (patches) |
+| `tests/` | tcltest and pytest suites, `cases/` (own inputs), `faults/` (patches) |
 | `doc/` | design notes and the design review |
