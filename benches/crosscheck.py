@@ -81,10 +81,11 @@ def simdeck(bench, corner="tt"):
     return deck
 
 
-def ngspice(deck_text, folder):
+def ngspice(deck_text, folder, behavior="hsa"):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n")
+    mode = f"set ngbehavior={behavior}\n" if behavior else ""
+    (folder / ".spiceinit").write_text(f"set num_threads=1\n{mode}set ng_nomodcheck\n")
     (folder / "deck.spice").write_text(deck_text)
     run = subprocess.run(["ngspice", "-b", "deck.spice"], cwd=folder, capture_output=True, text=True, timeout=900)
     output = run.stdout + run.stderr

@@ -4,7 +4,11 @@ Design review
 The plan in the ARKOS architecture was reviewed once before design work, by reviewers who had only the
 requirements and the plan. Each finding below was shown with a concrete failing case. The fix was taken into the
 plan, and the finding is covered only when the named test or run exists and passes. Until then its status is
-open, with the stage of the ARKOS architecture (section Stages) that adds the test or run.
+open, with the stage of the ARKOS architecture (section Stages) that adds the test or run. The failing cases of
+R1 to R13 and of the third review's findings quote those reviews' own probes and hand estimates. Every measured
+figure of this project below (the offsets of case 1, and the figures in the Fix, Test and Status columns) comes
+from ``signoff run signoff/arkos.toml`` at commit 98f4210 on 2026-12-23 on the extracted netlists, or from the
+crossings run on its netlists, both given in Transconductors, section Measured figures.
 
 Findings
 --------

@@ -1,5 +1,3 @@
-import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -44,22 +42,13 @@ print gain
 """
 
 
-def run(text, folder, spiceinit):
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text(spiceinit)
-    (folder / "deck.spice").write_text(text)
-    result = subprocess.run(["ngspice", "-b", "deck.spice"], cwd=folder, capture_output=True, text=True, timeout=900)
-    assert result.returncode == 0, result.stdout + result.stderr
-    return crosscheck.figures(result.stdout)
-
-
 @pytest.mark.built
 def test_ramps_agree_with_dc_sweeps_for_ota_g_at_tt():
     deck = crosscheck.simdeck("ota_g", "tt")
     work = ROOT / "build" / "ramps"
-    ramps = run(deck.read_text(), work / "ramps", "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n")
+    ramps = crosscheck.ngspice(deck.read_text(), work / "ramps")
     text = crosscheck.replace_control(deck.read_text(), DC_CONTROL)
-    sweeps = run(text, work / "sweeps", "set num_threads=1\nset ng_nomodcheck\n")
+    sweeps = crosscheck.ngspice(text, work / "sweeps", behavior=None)
     for name in ("gm_us", "gain"):
         assert crosscheck.need(ramps, name) == pytest.approx(crosscheck.need(sweeps, name), rel=0.02), name
     assert crosscheck.need(ramps, "offset_mv") == pytest.approx(crosscheck.need(sweeps, "offset_mv"), abs=0.05)
