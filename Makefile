@@ -31,6 +31,7 @@ export TCLLIBPATH := $(CURDIR)/lib
 CELLS := $(sort $(patsubst cells/%/,%,$(dir $(wildcard cells/*/*))))
 BENCHES := $(sort $(basename $(notdir $(wildcard benches/*.sch))))
 LIBRARY := $(wildcard lib/arkos/*.tcl)
+LAYOUT_DRIVER := scripts/ota_layout.tcl
 SCHEMATICS := $(wildcard cells/*/*.sch cells/*/*.sym cells/*/sizes.tcl)
 NETLISTER := $(wildcard $(firstword $(NETLIST)) scripts/schematic.tcl)
 LAYOUTS := $(CELLS:%=build/layout/%.gds)
@@ -56,7 +57,7 @@ build/layout build/netlist build/benches:
 	@mkdir -p $@
 
 # layout scripts run from the root and must write build/layout/NAME.gds
-build/layout/%.gds: cells/%/layout.tcl $$(wildcard cells/$$*/*.tcl) $(LIBRARY) | build/layout
+build/layout/%.gds: cells/%/layout.tcl $$(wildcard cells/$$*/*.tcl) $(LAYOUT_DRIVER) $(LIBRARY) | build/layout
 	@rm -f $@
 	@$(call stage,layout $*,$(MAGIC) $< < /dev/null > build/layout/$*.magic.log 2>&1 || { tail -n 40 build/layout/$*.magic.log; false; })
 	@test -s $@ || { tail -n 40 build/layout/$*.magic.log; echo "$<: magic wrote no $@"; exit 1; }

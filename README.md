@@ -31,7 +31,7 @@ Other targets:
 | `make simdeck BENCH=ota_b CORNER=tt` | writes the deck that `make sim` runs (`build/sim/BENCH_CORNER/deck.spice`) and stops |
 | `make clean` | removes `build/` |
 
-A layout is built by running `cells/NAME/layout.tcl` in Magic in batch mode from the repository root, and the script writes `build/layout/NAME.gds`. Netlists and bench decks are written by `scripts/netlist.sh` through xschem. Each output has its own file, so `make -j` is safe.
+A layout is built by running `cells/NAME/layout.tcl` in Magic in batch mode from the repository root. Each OTA cell script calls the shared driver `scripts/ota_layout.tcl` with its folder, which reads `sizes.tcl` and writes `build/layout/NAME.gds`. Netlists and bench decks are written by `scripts/netlist.sh` through xschem. Each output has its own file, so `make -j` is safe.
 
 ## Tools
 
