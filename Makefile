@@ -25,6 +25,7 @@ PYTEST = $(PYTHON) -m pytest -q
 TCLSH = tclsh
 NGSPICE = ngspice
 GUARDRING = $(PYTHON) rules/guardring.py
+ANTENNA = $(MAGIC) rules/antenna.tcl
 export TCLLIBPATH := $(CURDIR)/lib
 
 # sources
@@ -41,7 +42,7 @@ DECKS := $(BENCHES:%=build/benches/%.spice)
 # timing: $(call stage,NAME,COMMAND) prints "stage NAME: N s" and keeps the exit status
 stage = start=$$SECONDS; ( $(2) ); status=$$?; echo "stage $(1): $$((SECONDS - start)) s"; exit $$status
 
-.PHONY: all layout netlist benches guardring signoff test sim simdeck clean $(CELLS)
+.PHONY: all layout netlist benches guardring antenna signoff test sim simdeck clean $(CELLS)
 
 all: signoff
 
@@ -81,7 +82,16 @@ guardring: layout
 	@test -n "$(LAYOUTS)" || { echo "guardring: no layout to check"; exit 1; }
 	@$(call stage,guardring,status=0; for layout in $(LAYOUTS); do echo "$$layout"; $(GUARDRING) $$layout || status=1; done; exit $$status)
 
-signoff: layout netlist benches guardring
+# sign-off runs no antenna rules, so magic's antennacheck stands in
+antenna: layout
+	@test -n "$(LAYOUTS)" || { echo "antenna: no layout to check"; exit 1; }
+	@mkdir -p build/antenna
+	@$(call stage,antenna,status=0; for layout in $(LAYOUTS); do cell=$$(basename $$layout .gds); \
+	  ARKOS_LAYOUT=$$layout $(ANTENNA) < /dev/null > build/antenna/$$cell.log 2>&1; code=$$?; \
+	  grep '^antenna:' build/antenna/$$cell.log || echo "antenna: $$cell: no verdict in build/antenna/$$cell.log"; \
+	  [ $$code -eq 0 ] || status=1; done; exit $$status)
+
+signoff: layout netlist benches guardring antenna
 	@$(call stage,signoff,$(SIGNOFF))
 
 # tcltest exits 0 on failed tests, so its summary is read as well
