@@ -5,7 +5,7 @@ import sys
 
 import klayout.db as db
 
-# gates no more than this far apart (um) form one device group
+# gates whose boxes are no more than this far apart (um) in x and in y form one device group
 GROUP_SPACING = 2.0
 
 DRAWING = {
@@ -93,10 +93,13 @@ def read_layers(layout, top):
 
 
 def device_groups(gates, spacing):
-    half = spacing // 2
+    # an odd spacing is split unevenly, so gates exactly the spacing apart still touch
+    low = spacing // 2
+    high = spacing - low
     boxes = db.Region()
     for polygon in gates.each():
-        boxes.insert(polygon.bbox().enlarged(half, half))
+        box = polygon.bbox()
+        boxes.insert(db.Box(box.left - low, box.bottom - low, box.right + high, box.top + high))
     return [gates.interacting(db.Region(cluster)) for cluster in boxes.merged().each()]
 
 
@@ -131,7 +134,30 @@ def enclosing(holes, extent):
     return [hole for hole in holes if box.inside(hole.box) and (extent - hole.region).is_empty()]
 
 
-def judge(kind, extent, gates, rings, tap_rings, nwell):
+def listed(names):
+    return names[0] if len(names) == 1 else ", ".join(names[:-1]) + " and " + names[-1]
+
+
+def net_problem(ring, substrate, supplies):
+    nets = {}
+    for name in ring.names:
+        nets.setdefault(name.casefold(), name)
+    labels = sorted(nets.values())
+    where = f"{ring.kind} ring {ring.where}"
+    if len(labels) > 1:
+        return f"{where} shorts the nets {listed(labels)}"
+
+    # a p+ ring carries the substrate net, an n+ ring one of the supply nets
+    if ring.kind == "p+":
+        if labels[0].casefold() != substrate.casefold():
+            return f"{where} is labelled {labels[0]}, expected the substrate net {substrate}"
+    elif labels[0].casefold() not in {supply.casefold() for supply in supplies}:
+        expected = f"the supply net {supplies[0]}" if len(supplies) == 1 else f"a supply net {' or '.join(supplies)}"
+        return f"{where} is labelled {labels[0]}, expected {expected}"
+    return None
+
+
+def judge(kind, extent, gates, rings, tap_rings, nwell, substrate, supplies):
     want = "p+" if kind == "NMOS" else "n+"
     around = enclosing([hole for ring in rings if ring.kind == want for hole in ring.holes], extent)
 
@@ -155,6 +181,9 @@ def judge(kind, extent, gates, rings, tap_rings, nwell):
         return None, f"{want} ring {where} has no licon1 and li1 contact"
     if not ring.names:
         return None, f"{want} ring {where} has no net label"
+    problem = net_problem(ring, substrate, supplies)
+    if problem:
+        return None, problem
     return ring, None
 
 
@@ -163,7 +192,7 @@ def span(box, dbu):
                                                   box.right * dbu, box.top * dbu)
 
 
-def check(layout, top):
+def check(layout, top, substrate="vss", supplies=("vdd",)):
     dbu = layout.dbu
     layers = read_layers(layout, top)
 
@@ -199,7 +228,7 @@ def check(layout, top):
         lines.append("no transistor found (no poly over diff)")
         violations += 1
     for kind, extent, members in groups:
-        ring, problem = judge(kind, extent, members, rings, tap_rings, nwell)
+        ring, problem = judge(kind, extent, members, rings, tap_rings, nwell, substrate, supplies)
         if problem:
             lines.append(f"{kind} {span(extent.bbox(), dbu)} FAIL {problem}")
             violations += 1
@@ -214,10 +243,24 @@ def check(layout, top):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="guardring", description="check that every device group sits in its own guard ring")
+    parser = argparse.ArgumentParser(
+        prog="guardring", description="check that every device group sits in its own guard ring",
+        epilog="A p+ ring in the substrate must be labelled with the substrate net, an n+ ring in an n-well with "
+               "a supply net. Net names are compared without regard to case. A ring labelled with two different "
+               "nets fails, because it shorts them.")
     parser.add_argument("layout", help="GDS file")
     parser.add_argument("--top", help="top cell, default the single top cell of the file")
+    parser.add_argument("--substrate", default="vss", metavar="NET", help="net of the p+ rings, default vss")
+    parser.add_argument("--supply", action="append", metavar="NET",
+                        help="a net the n+ rings may carry, repeat it for wells on several supplies, default vdd")
     args = parser.parse_args(argv)
+
+    supplies = args.supply or ["vdd"]
+    for name in [args.substrate, *supplies]:
+        if not name.strip():
+            parser.error("a net name is empty")
+    if args.substrate.casefold() in {supply.casefold() for supply in supplies}:
+        parser.error(f"{args.substrate} is given as substrate and as supply net")
 
     try:
         layout, top = load(args.layout, args.top)
@@ -225,7 +268,7 @@ def main(argv=None):
         print(f"guardring: error: {error}", file=sys.stderr)
         return 2
 
-    lines, violations = check(layout, top)
+    lines, violations = check(layout, top, args.substrate, supplies)
     print("\n".join(lines))
     return 1 if violations else 0
 

@@ -70,23 +70,32 @@ def ring(sketch, left, bottom, right, top, implant, gap=False, contacts=True, la
             sketch.box("licon1", x, bottom + 0.065, x + 0.17, bottom + 0.235)
             x += 0.5
         sketch.box("li1", left, bottom, right, bottom + width)
-    if label:
-        sketch.text("li1_label", label, (left + right) / 2, bottom + width / 2)
+    # a tuple of labels is spread along the bottom bar
+    labels = (label,) if isinstance(label, str) else label or ()
+    for index, name in enumerate(labels):
+        x = left + (right - left) * (index + 1) / (len(labels) + 1)
+        sketch.text("li1_label", name, x, bottom + width / 2)
 
 
-def nmos_ringed(folder):
+def named(name, label, usual):
+    if label == usual:
+        return name
+    return "_".join([name, *((label,) if isinstance(label, str) else label)])
+
+
+def nmos_ringed(folder, label="VSS"):
     sketch = Sketch()
     transistor(sketch, 0, 0, "nsdm")
-    ring(sketch, -1.5, -1.5, 2.5, 2.5, "psdm")
-    return sketch.save(folder, "nmos_ringed")
+    ring(sketch, -1.5, -1.5, 2.5, 2.5, "psdm", label=label)
+    return sketch.save(folder, named("nmos_ringed", label, "VSS"))
 
 
-def pmos_ringed(folder):
+def pmos_ringed(folder, label="VDD"):
     sketch = Sketch()
     sketch.box("nwell", -2.0, -2.0, 3.0, 3.0)
     transistor(sketch, 0, 0, "psdm")
-    ring(sketch, -1.5, -1.5, 2.5, 2.5, "nsdm", label="VDD")
-    return sketch.save(folder, "pmos_ringed")
+    ring(sketch, -1.5, -1.5, 2.5, 2.5, "nsdm", label=label)
+    return sketch.save(folder, named("pmos_ringed", label, "VDD"))
 
 
 def ring_gap(folder):
@@ -199,14 +208,18 @@ def near_gates(folder, gap, ring_both):
     return sketch.save(folder, f"near_gates_{gap}_{'both' if ring_both else 'one'}")
 
 
-def outer_ring(folder, inner_both):
+def outer_ring(folder, inner_both, outer_first=False):
     sketch = Sketch()
+    if outer_first:
+        ring(sketch, -3.0, -3.0, 10.0, 4.0, "psdm")
     for x in (0, 6):
         transistor(sketch, x, 0, "nsdm")
         if x == 0 or inner_both:
             ring(sketch, x - 1.5, -1.5, x + 2.5, 2.5, "psdm")
-    ring(sketch, -3.0, -3.0, 10.0, 4.0, "psdm")
-    return sketch.save(folder, f"outer_ring_{'both' if inner_both else 'one'}")
+    if not outer_first:
+        ring(sketch, -3.0, -3.0, 10.0, 4.0, "psdm")
+    order = "outer_first" if outer_first else "inner_first"
+    return sketch.save(folder, f"outer_ring_{'both' if inner_both else 'one'}_{order}")
 
 
 def no_transistor(folder):
@@ -260,7 +273,13 @@ if __name__ == "__main__":
         print(build(folder))
     for ringed_first in (True, False):
         print(two_nmos(folder, ringed_first))
-    for gap, ring_both in ((2.1, False), (2.1, True), (1.9, True)):
-        print(near_gates(folder, gap, ring_both))
+    for label in ("vss", ("VSS", "vss"), "VDD", ("VDD", "VSS"), "GND"):
+        print(nmos_ringed(folder, label))
+    for label in ("vdd", "VDDA", "VSS"):
+        print(pmos_ringed(folder, label))
+    for gap in (1.9, 2.0, 2.001, 2.1):
+        for ring_both in (True, False):
+            print(near_gates(folder, gap, ring_both))
     for inner_both in (True, False):
-        print(outer_ring(folder, inner_both))
+        for outer_first in (True, False):
+            print(outer_ring(folder, inner_both, outer_first))
