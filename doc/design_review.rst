@@ -1,14 +1,16 @@
 Design review
 =============
 
-The plan in the ARKOS architecture was reviewed once before design work, by reviewers who had only the
-requirements and the plan. Each finding below was shown with a concrete failing case. The fix was taken into the
-plan, and the finding is covered only when the named test or run exists and passes. Until then its status is
-open, with the stage of the ARKOS architecture (section Stages) that adds the test or run. The failing cases of
-R1 to R13 and of the third review's findings quote those reviews' own probes and hand estimates. Every measured
-figure of this project below (the offsets of case 1, and the figures in the Fix, Test and Status columns) comes
-from ``signoff run signoff/arkos.toml`` at commit 98f4210 on 2026-12-23 on the extracted netlists, or from the
-crossings run on its netlists, both given in Transconductors, section Measured figures.
+The design plan of ARKOS, which the Oscillator chapter gives in the project's own words, was reviewed before
+design work by reviewers who had only the requirements and the design plan, and again after later changes (the
+sections after Findings). Each finding below was shown with a concrete failing case. The fix was taken into the
+design plan, and the finding is covered only when the named test or run exists and passes. Until then its status
+is open, with the stage that adds the test or run (Oscillator, section Build stages). The failing cases of R1 to
+R13, of the third review's findings and of S1 to S8 quote those reviews' own probes and hand estimates. Every
+measured figure of this project below (the offsets of case 1 and S1, and the figures in the Fix, Test and Status
+columns) comes from ``signoff run signoff/arkos.toml`` at commit 98f4210 on 2026-12-23 on the extracted
+netlists, or from the crossings run on its netlists, both given in Transconductors, sections Measured figures and
+Crossings.
 
 Findings
 --------
@@ -113,7 +115,8 @@ Findings
      - 103 pF in 0.5 pF units with a dummy ring measures about 89,000 um2 (74,000 um2 with a shared bottom
        plate) against the 60,000 um2 planned, and the vgnd bypass had no allocation.
      - minor
-     - The area budget of the architecture, with 30,000 um2 as a hard cap for OTAs, bias and rings.
+     - An area budget of 150,000 um2 for the oscillator, with 30,000 um2 as a hard cap for OTAs, bias and
+       rings in a row above the capacitor array.
      - The locked ``area`` row.
      - open, stage 4
    * - R12. E of 60 mV is the weak-inversion limit of OTA A.
@@ -123,7 +126,7 @@ Findings
      - OTA A stays undegenerated, and the other linear ranges are sized for E at 125 C.
      - The OTA linear-range rows; E of OTA A is printed at every corner.
      - covered: E of A is 48 mV cold, 62 mV at ``tt``, 82 mV hot
-   * - R13. The legacy model library rejects the plan's native size.
+   * - R13. The legacy model library rejects the planned native size.
      - The older ``libs.tech/ngspice`` library holds the native device at nine sizes only and rejected W 20
        L 0.9. The combined library that sign-off uses accepts it, and the two differ strongly in the native
        threshold at 125 C.
@@ -135,7 +138,7 @@ Findings
 Second review cases
 -------------------
 
-A second review read the plan and the specification and ran no simulation.
+A second review read the design plan and the specification and ran no simulation.
 Each case was run here at the shortest level that shows it.
 
 .. list-table::
@@ -195,7 +198,7 @@ Each case was run here at the shortest level that shows it.
 Review of the OTA notes
 -----------------------
 
-A third review read only the requirements, the plan and the OTA notes (Transconductors), after the
+A third review read only the requirements, the design plan and the OTA notes (Transconductors), after the
 change to the ``nfet_05v0_nvt`` pair and the smaller gyrator transconductance. It ran no simulation.
 Its findings and what was done with them:
 
@@ -261,3 +264,102 @@ Its findings and what was done with them:
      - The margins, their temperature laws and vgnd are given in the OTA notes.
      - Rerun with ``arkos_bias`` (stage 4).
      - fixed in the notes; the rerun is listed as ``design:unbuilt:real_bias_benches``
+
+Review of the built cells and the offset cancellation
+-----------------------------------------------------
+
+After the sign-off run at commit 98f4210, one reviewer read the schematics, sizes and notes of the four OTA
+cells and ran their testbenches on the extracted netlists, and an integration of the normalised equations made
+for the design plan took in the measured offsets. Offset cancellation was then added to the design plan, and
+another reviewer, who had only the requirements and the changed design plan, tried to break that change. S1 to
+S5 come from the cells, S6 to S8 from the change.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 24 7 24 21 10
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - S1. The offsets of OTA B, R and G are about twenty times what the double scroll tolerates.
+     - With 18.4, 15.3 and 9.0 mV at one sigma, s has a sigma of about 0.36. For Table I with R scaled by 1.12
+       the double scroll held unbroken only to s = 0.075, and without cancellation 19 of 30 samples kept it (3
+       of 30 for the classic set). For OTA B the tails give 12.1 mV and the PMOS sources 10.7 mV, and at 1.14 V
+       and -40 C the sources have 0.11 V, so sizing cuts the offset by about a third at most.
+     - serious
+     - An auto-zero during the reset and a slow scroll-balance servo (``arkos_servo``). The OTA offset targets
+       follow from the servo's range and the state swings.
+     - The design-centre study's Monte Carlo with and without cancellation, the ``servo`` testbench, and the
+       row that needs ``orbit.double_scroll`` = 1 in each of 30 mismatch samples at ``tt``.
+     - open, stages 2, 3 and 4
+   * - S2. The gyrator OTAs set the inductor's loss themselves.
+     - With 1/Q about 4.2/A - phi, the gains of OTA G (167 at ``ss_cold``, about 700 at the hot corners) and
+       12 mrad to 18 mrad of loop lag make the port active at ``tt`` and at both hot corners without the loss
+       at v3, and give Q = 18.9 at ``ss_cold`` with Q0 = 25.
+     - serious
+     - The loss at v3 is a transconductor of the G type, and the own loss of OTA G is made small against it (a
+       gain of 600 or more at the cold corners, or the lag compensated).
+     - The Q and loop-phase rows of the ``gyrator`` testbench at every corner and over 30 samples.
+     - open, stage 3
+   * - S3. The output stack of OTA C cannot follow v3.
+     - At ``ff_hot`` its output conductance rose from 20 nS at vgnd to 359 nS at 308 mV above it (84 nS at
+       231 mV), so the inductor's loss grows with the magnitude of z and differs with its sign.
+     - serious
+     - More room in the output stack of OTA C, and the ratio gR/gc chosen together with the swing of z.
+     - The v3 swing row of the ``gyrator`` testbench, with the output conductance over the swing.
+     - open, stage 3
+   * - S4. The OTA inputs and outputs load C1 by about 10 %.
+     - Extracted at 100 kHz, each OTA input adds 60 fF to 125 fF and each output about 37 fF. That is about
+       0.5 pF on v1, and 0.7 pF with the external load, which lowers alpha by about 12 % against a window of
+       about 6 %.
+     - serious
+     - C1 is drawn smaller by the measured total, and the ``nres`` testbench reports the total capacitance on
+       v1.
+     - That figure of the ``nres`` testbench, and the model agreement study.
+     - open, stage 2 (``nres``) and stage 5 (agreement)
+   * - S5. The PMOS fold sets the output conductance at the cold corners.
+     - The source margin that follows absolute temperature leaves the PMOS sources 0.11 V at ``ss_cold``, so
+       the PMOS side gives about 23 Mohm against 213 Mohm for the NMOS side. The slope shift then changes over
+       the corners by 0.8 % of a, more than the one sixth of the distance to the edge that the error budget
+       gives parasitics and output conductances.
+     - serious
+     - A longer PMOS cascode, or a source margin that does not shrink at cold.
+     - The slope rows of the ``nres`` testbench at every corner.
+     - open, stage 2
+   * - S6. The auto-zero cannot hold v1 with an integrator alone.
+     - v1 sees gR - (gA + gB), about -1.2 uA/V, so the loop's characteristic polynomial
+       C1 p^2 - (1.2 uA/V) p + K has right-half-plane roots for every integrator gain K. The growth time is
+       7.6 us for the classic set and shorter for Table I scaled.
+     - serious
+     - A proportional-integral fast mode, with a proportional conductance above gA + gB from the same sense
+       path, and an auto-zero phase of at least 25 tank periods.
+     - The fast-mode settling row of the ``servo`` testbench, and the ``startup`` testbench.
+     - open, stages 3 and 4
+   * - S7. The sense OTA's offset alone can push a sample past the escape edge.
+     - The residual after the auto-zero is the sense offset times the magnitude of 1 + a, which is 0.53 for
+       Table I scaled. At -40 C (E about 45 mV) a sense offset of 27 mV at 3 sigma gives s = 0.32, past the
+       escape point at 0.235.
+     - serious
+     - At most 6.6 mV at 3 sigma for the sense OTA, or an auto-zero of it in the first reset phase. The sense
+       offset enters the study's Monte Carlo.
+     - An offset row of the ``servo`` testbench over 30 samples at every corner.
+     - open, stage 3
+   * - S8. A slow servo of 500 periods cannot be measured in a 400-period orbit testbench.
+     - At 500 periods 45 % of the release error remains at the end of the run, and running five time
+       constants makes the 35 orbit runs six times longer than the sign-off time allows on two cores.
+     - serious
+     - A slow time constant of at most 60 scroll periods in the design, longer ones only in the model and the
+       ``servo`` testbench. ``servo_residual`` is the mean correction over the last quarter of the run
+       against the auto-zero value, in units of E.
+     - The ``orbit`` testbench and its ``servo_residual`` figure.
+     - open, stage 4
+
+The review's own probes found three points sound. The auto-zero's correction equals minus the sum of the offset
+currents on v1, including the current that the offset of OTA C drives through R. A servo of about 50 scroll
+periods, started anywhere from s = -0.09 to 0.08, returned to within 0.017 and did not lock onto the periodic
+gap near 0.08. The mis-sized fault (one of the three input units of one half of OTA A removed) moves the
+asymmetry by about 27 mV at 27 C and 21 mV at -40 C while the offset stays below E, so it still fails its row.
+This project has run none of these three yet.
