@@ -375,8 +375,9 @@ Build stages
 ------------
 
 1. Built. The OTA generator with the primitives it uses (differential pair,
-   mirror, guard ring), the four OTA variants at their starting sizes, the
-   guard-ring deck with its two faults, CI, and sign-off of these cells.
+   mirror, resistor, guard ring), the four OTA variants at their starting
+   sizes, the guard-ring deck with its two faults, CI, and sign-off of these
+   cells.
 2. The normalisation from Table I in code, the orbit classifier, and the
    design-centre study in numpy with bounded OTAs, the measured offsets, the
    reset phases and the servo. Then ``arkos_nres`` with its testbench, the
