@@ -1,6 +1,6 @@
 # ARKOS
 
-ARKOS is a chaotic Chua oscillator for the SKY130 process at 1.2 V, meant to be placed many times on one die for chaos-synchronisation studies. Its layout is drawn from a Magic Tcl library of parameterised primitives (common-centroid differential pair, ratioed mirror, MIM capacitor array, guard ring), and every element of the oscillator is an OTA or a MIM capacitor.
+ARKOS is a chaotic Chua oscillator for the SKY130 process at 1.2 V, meant to be placed many times on one die for chaos-synchronisation studies. Its layout is drawn from a Magic Tcl library of parameterised primitives (common-centroid differential pair, ratioed mirror, resistor chain, guard ring), and every element of the oscillator is an OTA or a MIM capacitor. The MIM capacitor array primitive comes with stage 3.
 
 Stage 1 holds the four OTA cells.
 
@@ -11,11 +11,19 @@ Stage 1 holds the four OTA cells.
 | `arkos_ota_r` | one half of the floating resistor |
 | `arkos_ota_g` | gyrator transconductor |
 
+The design notes are in `doc/`.
+
+| Chapter | File | Contents |
+|---|---|---|
+| Oscillator | `doc/oscillator.rst` | the circuit, its cells and ports, the mapping to the paper's equations, the breakpoint E, the normalised parameters, offset cancellation, the specification and the build stages |
+| Transconductors | `doc/ota.rst` | the OTA circuit, sizes, testbench bias and figures, and the measured figures of the four cells |
+| Design review | `doc/design_review.rst` | the review findings with their fixes and the tests or runs that cover them |
+
 ## Use
 
 | Command | Effect |
 |---|---|
-| `make` | builds every layout, netlist and bench deck from source, runs the guard-ring deck on every layout, then runs `signoff run signoff/arkos.toml` whole |
+| `make` | builds every layout, netlist and bench deck from source, runs the guard-ring deck and the antenna check on every layout, then runs `signoff run signoff/arkos.toml` whole |
 | `make test` | runs the unit tests (tcltest, pytest), then all that `make` does, then checks the bench decks just built |
 
 `.ci/run` is the CI job. It installs what is missing (Debian packages with apt-get, Python packages from `requirements.txt` into `.venv`), creates `$HOME/.xschem`, calls `make test` and prints `signoff/pending`. Every stage prints its elapsed time as `stage NAME: N s`.
@@ -27,6 +35,7 @@ Other targets:
 | `make NAME` | layout and netlist of one cell (`make arkos_ota_b`) |
 | `make layout`, `make netlist`, `make benches` | every layout (`build/layout/NAME.gds`), cell netlist (`build/netlist/NAME.spice`) or bench deck (`build/benches/BENCH.spice`) |
 | `make guardring` | the project's guard-ring deck on every layout |
+| `make antenna` | Magic's antenna check on every layout |
 | `make sim BENCH=ota_b CORNER=tt` | one bench deck in plain ngspice at one corner, without sign-off |
 | `make simdeck BENCH=ota_b CORNER=tt` | writes the deck that `make sim` runs (`build/sim/BENCH_CORNER/deck.spice`) and stops |
 | `make clean` | removes `build/` |
@@ -47,7 +56,20 @@ A layout is built by running `cells/NAME/layout.tcl` in Magic in batch mode from
 | `signoff` | installed on the machine, see `signoff help` |
 | SKY130 PDK | `sky130A` under `$PDK_ROOT` |
 
-`signoff` is the project's sign-off command. `make` runs `signoff run signoff/arkos.toml` whole on what it has just built and fails when that fails. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` exits 0 and means that every failing item is listed in `signoff/pending`.
+`signoff` is the project's sign-off command, and the project needs it. `make` runs `signoff run signoff/arkos.toml` whole on what it has just built and fails when that fails. Only a run whose verdict is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` exits 0 and means that every failing item is listed in `signoff/pending`. The verdict is the last line that `signoff` prints. Under `make` the stage timing `stage signoff: N s` follows it, and under `make test` further stage timings follow, so the verdict is the line that starts with `SIGNOFF`.
+
+`signoff run` also compares `signoff/arkos.limits.toml` with the locked specification, but only where the team's shared specification folder sits beside the repository. A clone elsewhere reports the check `lock` as N/A.
+
+A run writes its reports to `build/signoff/arkos/`. `report.json` holds the verdict and the worst corner of each row. Every row at every corner is in `spec/values.csv`, and every figure that a testbench printed, with or without a row, is in `spec/BENCH/CORNER/run.log` (for example `spec/ota_a/tt/run.log`, and `spec/ota_a/tt_sample_N/run.log` for the mismatch samples).
+
+### What sign-off does not judge
+
+| Item | Sign-off | What the project does |
+|---|---|---|
+| antenna rules | not run (its DRC note says so) | `make antenna` runs Magic's `antennacheck` with the kit's antenna rules on every layout and fails on any violation. It runs in CI before sign-off, stands in until sign-off runs antenna rules, and is listed in `signoff/pending` with a reason that starts with `tool:`. `tests/test_antenna.py` draws a gate on a met1 strip of 41 um and 42 um, on either side of the met1 sidewall ratio of 400 (398 and 408 by hand), and the check passes the first and fails the second. |
+| density and fill | run only on a cell marked as a finished tile (`density = true`) | The OTA cells are not tiles and are not checked. `arkos_chua` is the finished tile and gets `density = true` in stage 4. |
+| wire resistance | extracted only with `parasitics = "rc"` | The OTA cells are extracted with `parasitics = "c"`. Their wires are short against their resistances (the degeneration and output resistances are 50 kohm and more), and a sign-off run with `"rc"` (commit 45a29a3, outside CI, 2026-12-24) moved every figure at every corner against the run with `"c"` at 678cc52 (same layouts and benches) by at most 0.3 % in gm, 0.4 % in gain, 0.6 % in supply current and phase, one 2 mV step in range and 0.04 mV in offset. The state nodes v1, v2 and v3 carry long routes and the capacitor array, so `"rc"` is taken for `arkos_chua` from its first layout (stage 4). |
+| voltages across devices | not checked | The supply is at most 1.26 V, and every device is rated for 1.8 V or more. |
 
 ## Models
 
@@ -72,8 +94,8 @@ Three scripts in `benches/` characterise the OTAs beyond the sign-off rows. None
 | `lib/arkos/` | the Magic Tcl package `arkos` |
 | `cells/NAME/` | schematic, symbol, sizes and layout script of each cell |
 | `benches/` | xschem testbenches (generated from the sizes by `scripts/bench.tcl`) and characterisation scripts |
-| `rules/` | the project's guard-ring deck (KLayout Python) |
+| `rules/` | the project's guard-ring deck (KLayout Python) and antenna check (Magic Tcl) |
 | `signoff/` | `arkos.toml`, the locked `arkos.limits.toml`, `pending` |
-| `scripts/` | netlisting and schematic generation |
+| `scripts/` | netlisting, schematic generation and the OTA layout driver |
 | `tests/` | tcltest and pytest suites, `cases/` (own inputs), `faults/` (patches) |
 | `doc/` | design notes and the design review |
