@@ -9,7 +9,11 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-FIGURE = re.compile(r"^\s*([@A-Za-z_][\w.\[\]()@]*)\s*=\s*([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)\s*$")
+NAME = r"[@A-Za-z_][\w.\[\]()@]*"
+FIGURE = re.compile(rf"^\s*({NAME})\s*=\s*(.*?)\s*$")
+NUMBER = re.compile(r"[-+]?(?:(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?|nan|inf)", re.I)
+UNMEASURED = (re.compile(rf"^\s*not measured:\s*({NAME})\s*(?:,\s*(.*?))?\s*$"),
+              re.compile(rf"^\s*error:\s*({NAME})\s+not measured\b[\s,]*(.*?)\s*$"))
 GM_BAND = (0.9, 1.1)
 SIGMA_BAND = (0.67, 1.5)
 
@@ -18,16 +22,42 @@ class CheckError(Exception):
     pass
 
 
+class Figures(dict):
+    """Figures printed by ngspice, with those printed garbled or as not measured kept apart."""
+
+    def __init__(self):
+        super().__init__()
+        self.garbled = {}
+        self.unmeasured = {}
+
+
 def figures(text):
-    values = {}
+    values = Figures()
     for line in text.splitlines():
-        match = FIGURE.match(line)
-        if match:
-            values[match.group(1).lower()] = float(match.group(2))
+        for pattern in UNMEASURED:
+            match = pattern.match(line)
+            if match:
+                values.unmeasured[match.group(1).lower()] = match.group(2) or "no reason given"
+                break
+        else:
+            match = FIGURE.match(line)
+            if not match:
+                continue
+            name, value = match.group(1).lower(), match.group(2)
+            if NUMBER.fullmatch(value):
+                values[name] = float(value)
+            else:
+                values.garbled[name] = line.strip()
     return values
 
 
 def need(values, name):
+    garbled = getattr(values, "garbled", {})
+    unmeasured = getattr(values, "unmeasured", {})
+    if name in garbled:
+        raise CheckError(f"garbled figure {name}: {garbled[name]!r}")
+    if name in unmeasured:
+        raise CheckError(f"figure {name} was not measured: {unmeasured[name]}")
     if name not in values:
         raise CheckError(f"figure {name} missing from the ngspice output")
     value = values[name]
@@ -63,6 +93,8 @@ def mismatch_coefficients(models):
     values = {}
     for path in sorted((models / "continuous").glob("*.spice")):
         for match in re.finditer(r"(sw_mm_vth0_\w+)\s*=\s*([-+0-9.eE]+)", path.read_text()):
+            if not NUMBER.fullmatch(match.group(2)):
+                raise CheckError(f"{path}: garbled value of {match.group(1)}")
             values.setdefault(match.group(1), float(match.group(2)))
     coefficients = {}
     for match in re.finditer(r"^\.subckt\s+sky130_fd_pr__(\w+)\s.*?^\.ends", fets.read_text(), re.S | re.M):
@@ -90,9 +122,11 @@ def ngspice(deck_text, folder, behavior="hsa"):
     run = subprocess.run(["ngspice", "-b", "deck.spice"], cwd=folder, capture_output=True, text=True, timeout=900)
     output = run.stdout + run.stderr
     (folder / "run.log").write_text(output)
+    values = figures(output)
     if run.returncode != 0 or re.search(r"^\s*(Error|Fatal)\b|simulation\(s\) aborted|Timestep too small", output, re.M):
-        raise CheckError(f"ngspice failed in {folder}, see run.log")
-    return figures(output)
+        reasons = "".join(f", {name} not measured ({reason})" for name, reason in values.unmeasured.items())
+        raise CheckError(f"ngspice failed in {folder}{reasons}, see run.log")
+    return values
 
 
 def replace_control(deck_text, control):
@@ -231,7 +265,8 @@ def main(argv=None):
             results.append(check_gm(work))
         if args.check in ("sigma", "all"):
             results.append(check_sigma(work, args.samples, args.jobs))
-    except (CheckError, subprocess.TimeoutExpired, OSError) as error:
+    except (CheckError, ValueError, ArithmeticError, subprocess.TimeoutExpired, OSError) as error:
+        # any input that cannot be read or used means the check cannot run, which is not a disagreement
         print(f"crosscheck: {error}")
         return 2
     return 0 if all(results) else 1

@@ -1,4 +1,6 @@
 import math
+import shutil
+import subprocess
 import sys
 from pathlib import Path
 
@@ -82,6 +84,99 @@ def test_garbled_figure_is_not_read():
     values = crosscheck.figures((CASES / "garbled_output.txt").read_text())
     with pytest.raises(crosscheck.CheckError):
         crosscheck.need(values, "gm_us")
+
+
+@pytest.mark.parametrize("text", ["1", "-1.5e-3", ".5", "1.", "+2E+3", "0.000000e+00"])
+def test_figures_reads_number_forms(text):
+    assert crosscheck.figures(f"gm_us = {text}")["gm_us"] == pytest.approx(float(text))
+
+
+@pytest.mark.parametrize("text", ["1.2.3", "1e", "--1", "1,5", "0x10", "1.2 3", "", "1.5e-3junk"])
+def test_garbled_figure_names_itself(text):
+    values = crosscheck.figures(f"gm_us = {text}")
+    with pytest.raises(crosscheck.CheckError, match="garbled figure gm_us"):
+        crosscheck.need(values, "gm_us")
+
+
+def test_garbled_figure_wins_over_a_good_one():
+    values = crosscheck.figures("gm_us = 12.1\ngm_us = 1.2.3\n")
+    with pytest.raises(crosscheck.CheckError, match="garbled"):
+        crosscheck.need(values, "gm_us")
+
+
+def test_garbled_line_of_another_name_is_harmless():
+    values = crosscheck.figures("offset_mv = 1.2.3\ngm_us = 12.1\n")
+    assert crosscheck.need(values, "gm_us") == pytest.approx(12.1)
+
+
+def test_not_a_number_fails():
+    with pytest.raises(crosscheck.CheckError, match="not a number"):
+        crosscheck.need(crosscheck.figures("gm_us = nan"), "gm_us")
+
+
+def test_figure_given_as_not_measured():
+    values = crosscheck.figures((CASES / "not_measured.txt").read_text())
+    assert values.unmeasured == {"e_pos_mv": "half slope beyond the input ramp"}
+    assert crosscheck.need(values, "e_neg_mv") == pytest.approx(-231)
+    with pytest.raises(crosscheck.CheckError, match="e_pos_mv was not measured: half slope beyond the input ramp"):
+        crosscheck.need(values, "e_pos_mv")
+
+
+def test_error_line_gives_a_figure_not_measured():
+    values = crosscheck.figures((CASES / "error_not_measured.txt").read_text())
+    assert "gm_us" not in values
+    with pytest.raises(crosscheck.CheckError, match="gm_us was not measured: no output current at the ramp centre"):
+        crosscheck.need(values, "gm_us")
+
+
+def fake_ngspice(monkeypatch, output, code=0):
+    def run(command, **options):
+        assert command[0] == "ngspice"
+        return subprocess.CompletedProcess(command, code, stdout=output, stderr="")
+    monkeypatch.setattr(crosscheck.subprocess, "run", run)
+
+
+def test_ngspice_failure_names_a_figure_not_measured(monkeypatch, tmp_path):
+    fake_ngspice(monkeypatch, (CASES / "error_not_measured.txt").read_text(), code=1)
+    with pytest.raises(crosscheck.CheckError, match="gm_us not measured"):
+        crosscheck.ngspice("title\n.end\n", tmp_path)
+
+
+@pytest.fixture
+def gm_check(monkeypatch, tmp_path):
+    """main run on a copy of the sizes of arkos_ota_g, with ngspice's output given by the test."""
+    cell = tmp_path / "cells" / "arkos_ota_g"
+    cell.mkdir(parents=True)
+    shutil.copy(ROOT / "cells" / "arkos_ota_g" / "sizes.tcl", cell)
+    deck = tmp_path / "deck.spice"
+    deck.write_text("title\n.control\nop\n.endc\n.end\n")
+    monkeypatch.setattr(crosscheck, "ROOT", tmp_path)
+    monkeypatch.setattr(crosscheck, "simdeck", lambda bench, corner="tt": deck)
+
+    def check(name, code=0):
+        fake_ngspice(monkeypatch, (CASES / name).read_text(), code)
+        return crosscheck.main(["gm"])
+    return check
+
+
+@pytest.mark.parametrize("name, code, message", [
+    ("garbled_figure.txt", 0, "garbled figure gm_us: 'gm_us = 1.2.3'"),
+    ("no_gm.txt", 0, "figure gm_us missing"),
+    ("error_not_measured.txt", 1, "gm_us not measured"),
+])
+def test_main_cannot_run_on_a_bad_figure(gm_check, capsys, name, code, message):
+    assert gm_check(name, code) == 2
+    out = capsys.readouterr()
+    assert message in out.out
+    assert "Traceback" not in out.out + out.err
+
+
+def test_main_cannot_run_on_a_value_error(monkeypatch, capsys):
+    def garbled(path):
+        raise ValueError("could not convert string to float: '1.2.3'")
+    monkeypatch.setattr(crosscheck, "parse_sizes", garbled)
+    assert crosscheck.main(["gm"]) == 2
+    assert "could not convert" in capsys.readouterr().out
 
 
 def test_parse_sizes_missing_file():
