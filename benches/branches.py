@@ -9,30 +9,47 @@ from crosscheck import ROOT, CheckError, need, ngspice, parse_sizes, probe, repl
 CORNERS = ["tt", "ss_cold", "ff_hot", "fs_cold", "sf_hot"]
 BRANCHES = [("tail", "m3", "tail"), ("pair", "m1", "pair"), ("source", "m5", "source"),
             ("pcasc", "m7", "pcasc"), ("ncasc", "m9", "ncasc"), ("mirror", "m11", "mirror")]
-# kirchhoff at d1 and between the supply and the two sources
+COLUMNS = [label for label, _, _ in BRANCHES] + ["total"]
+NAMES = dict(tail="tail", pair="pair", source="source", pcasc="PMOS cascode", ncasc="NMOS cascode",
+             mirror="mirror", total="supply")
 TOLERANCE = 0.02
 
 
 def branch_currents(values, groups):
+    """Signed current of one side of each group, positive in its designed direction, and of the supply."""
     currents = {}
     for label, prefix, group in BRANCHES:
-        currents[label] = abs(sum(need(values, probe(unit, groups[group]["device"], "id"))
-                                  for unit in units(prefix, groups[group]["units"])))
-    currents["total"] = abs(need(values, "idd_ua")) * 1e-6
+        device = groups[group]["device"]
+        total = 0.0
+        for unit in units(prefix, groups[group]["units"]):
+            # ngspice gives id in the direction the device conducts, so a reversed device still
+            # shows a positive id. Its vds, in the device's own polarity, is negative then.
+            current = need(values, probe(unit, device, "id"))
+            total += current if need(values, probe(unit, device, "vds")) >= 0 else -current
+        currents[label] = total
+    currents["total"] = need(values, "idd_ua") * 1e-6
     return currents
 
 
 def consistent(currents):
-    """The supply feeds only the two sources, and each source feeds its pair side and its cascode."""
-    total = currents["total"]
-    node = currents["pair"] + currents["pcasc"]
-    if total <= 0 or currents["source"] <= 0:
-        raise CheckError("branch currents must be positive")
-    faults = []
-    if abs(2 * currents["source"] / total - 1) > TOLERANCE:
-        faults.append(f"two sources carry {2 * currents['source'] * 1e6:.3f} uA, supply {total * 1e6:.3f} uA")
-    if abs(node / currents["source"] - 1) > TOLERANCE:
-        faults.append(f"source {currents['source'] * 1e6:.3f} uA, pair and cascode {node * 1e6:.3f} uA")
+    """Every group conducts in its designed direction and each side obeys Kirchhoff's law."""
+    for label in COLUMNS:
+        if currents[label] == 0:
+            raise CheckError(f"{NAMES[label]} carries no current")
+    faults = [f"{NAMES[label]} current is reversed ({currents[label] * 1e6:.3f} uA)"
+              for label in COLUMNS if currents[label] < 0]
+
+    size = {label: abs(currents[label]) for label in COLUMNS}
+    # at balance the split tail of a degenerated OTA carries one pair side. OTA A has one tail
+    # unit on each side of its common source node, so each carries one pair side as well.
+    pairs = [("two sources", 2 * size["source"], "supply", size["total"]),
+             ("source", size["source"], "pair and PMOS cascode", size["pair"] + size["pcasc"]),
+             ("tail", size["tail"], "pair", size["pair"]),
+             ("PMOS cascode", size["pcasc"], "NMOS cascode", size["ncasc"]),
+             ("NMOS cascode", size["ncasc"], "mirror", size["mirror"])]
+    for name, current, other, reference in pairs:
+        if abs(current / reference - 1) > TOLERANCE:
+            faults.append(f"{name} {current * 1e6:.3f} uA, {other} {reference * 1e6:.3f} uA")
     return faults
 
 
@@ -45,7 +62,8 @@ def measure(bench, corner, deck):
     prints = ["op", "let idd_ua = i(vmeas) * 1e6", "print idd_ua"]
     for _, prefix, group in BRANCHES:
         for unit in units(prefix, groups[group]["units"]):
-            prints.append(f"print {probe(unit, groups[group]['device'], 'id')}")
+            device = groups[group]["device"]
+            prints.append(f"print {probe(unit, device, 'id')} {probe(unit, device, 'vds')}")
     text = replace_control(deck.read_text(), ".control\n" + "\n".join(prints) + "\n")
     values = ngspice(text, ROOT / "build" / "branches" / f"{bench}_{corner}")
     return branch_currents(values, groups)
@@ -63,18 +81,17 @@ def main(argv=None):
         decks = [simdeck(bench, corner) for bench, corner in cases]
         with ThreadPoolExecutor(args.jobs) as pool:
             results = list(pool.map(lambda case, deck: measure(*case, deck), cases, decks))
-    except (CheckError, subprocess.TimeoutExpired, OSError) as error:
+        faults = [f"{bench} {corner}: {fault}" for (bench, corner), currents in zip(cases, results)
+                  for fault in consistent(currents)]
+    except (CheckError, ValueError, ArithmeticError, subprocess.TimeoutExpired, OSError) as error:
         print(f"branches: {error}")
         return 2
 
-    columns = [label for label, _, _ in BRANCHES] + ["total"]
-    print("one side of each group, and the supply current of the cell")
-    print("| bench | corner | " + " | ".join(f"{label} (uA)" for label in columns) + " |")
-    print("|" + "---|" * (len(columns) + 2))
-    faults = []
+    print("one side of each group, and the supply current of the cell, every column checked")
+    print("| bench | corner | " + " | ".join(f"{label} (uA)" for label in COLUMNS) + " |")
+    print("|" + "---|" * (len(COLUMNS) + 2))
     for (bench, corner), currents in zip(cases, results):
-        print(f"| {bench} | {corner} | " + " | ".join(f"{currents[label] * 1e6:.3f}" for label in columns) + " |")
-        faults += [f"{bench} {corner}: {fault}" for fault in consistent(currents)]
+        print(f"| {bench} | {corner} | " + " | ".join(f"{currents[label] * 1e6:.3f}" for label in COLUMNS) + " |")
     for fault in faults:
         print(f"branches: {fault}")
     return 1 if faults else 0
