@@ -7,8 +7,7 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-ROOT = Path(__file__).resolve().parent.parent
-FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)\s*$")
+from crosscheck import ROOT, CheckError, figures, need
 
 # crossings that the specification's ranges allow, outside the five sign-off corners
 CROSSINGS = {
@@ -19,13 +18,19 @@ CROSSINGS = {
 }
 RESCAP = {"nom": "typical", "low": "low", "high": "high"}
 LIBRARY = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined/sky130.lib.spice"
+COLUMNS = ["gm_us", "range_mv", "gain", "idd_ua", "offset_mv", "e_pos_mv", "vgnd_v", "phase_mrad"]
+# the half-slope point may lie beyond the input ramp
+MAY_BE_UNMEASURED = {"e_pos_mv"}
 
 
 def header(models, crossing):
-    text = LIBRARY.read_text()
+    library = Path(models) / LIBRARY.name
+    if not library.is_file():
+        raise CheckError(f"model library {library} not found")
+    text = library.read_text()
     section = re.search(r"^\.lib %s\n(.*?)^\.endl %s" % (crossing["process"], crossing["process"]), text, re.S | re.M)
     if not section:
-        raise SystemExit(f"crossings: section {crossing['process']} missing from the model library")
+        raise CheckError(f"section {crossing['process']} missing from the model library {library}")
     body = section.group(1)
     body = body.replace("parameters_res_nom", "parameters_res_" + crossing["res"])
     body = body.replace("parameters_cap_nom", "parameters_cap_" + crossing["cap"])
@@ -41,24 +46,36 @@ def bench_body(deck):
     return lines[0], "\n".join(kept) + "\n"
 
 
-def run(bench, name, crossing, models, netlists, work):
-    title, body = bench_body(ROOT / "build" / "benches" / f"{bench}.spice")
+def run(bench, name, text, work):
     folder = work / f"{bench}_{name}"
     folder.mkdir(parents=True, exist_ok=True)
-    includes = "".join(f".include {path}\n" for path in netlists)
     (folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n")
-    (folder / "deck.spice").write_text(f"{title}\n{header(models, crossing)}{includes}{body}")
+    (folder / "deck.spice").write_text(text)
     result = subprocess.run(["ngspice", "-b", "deck.spice"], cwd=folder, capture_output=True, text=True, timeout=900)
     output = result.stdout + result.stderr
     (folder / "run.log").write_text(output)
-    if result.returncode != 0 or re.search(r"^\s*(Error|Fatal)\b", output, re.M):
-        return bench, name, None
-    values = {}
-    for line in output.splitlines():
-        match = FIGURE.match(line)
-        if match:
-            values[match.group(1)] = float(match.group(2))
-    return bench, name, values
+    failed = result.returncode != 0 or re.search(r"^\s*(Error|Fatal)\b", output, re.M) is not None
+    return bench, name, output, failed
+
+
+def cells(output, failed):
+    """Table cells of one run, and whether the run fails; a garbled figure is a CheckError."""
+    values = figures(output)
+    if failed:
+        return ["not measured" if column in values.unmeasured else "run failed" for column in COLUMNS], True
+    row = []
+    for column in COLUMNS:
+        if column in values.garbled:
+            raise CheckError(f"garbled figure {column}: {values.garbled[column]!r}")
+        if column in values.unmeasured:
+            row.append("not measured")
+            failed = failed or column not in MAY_BE_UNMEASURED
+        elif column not in values:
+            row.append("missing")
+            failed = True
+        else:
+            row.append("%.4g" % need(values, column))
+    return row, failed
 
 
 def main(argv=None):
@@ -67,27 +84,34 @@ def main(argv=None):
     parser.add_argument("--jobs", type=int, default=2)
     parser.add_argument("benches", nargs="*", default=["ota_a", "ota_b", "ota_r", "ota_g"])
     args = parser.parse_args(argv)
-    models = LIBRARY.parent
-    netlists = sorted((ROOT / args.netlists).glob("arkos_ota_*.spice"))
-    if not netlists:
-        raise SystemExit(f"crossings: no cell netlists in {args.netlists}")
     work = ROOT / "build" / "crossings"
-    jobs = [(bench, name, crossing) for bench in args.benches for name, crossing in CROSSINGS.items()]
-    with ThreadPoolExecutor(args.jobs) as pool:
-        results = list(pool.map(lambda job: run(*job, models, netlists, work), jobs))
-    columns = ["gm_us", "range_mv", "gain", "idd_ua", "offset_mv", "e_pos_mv", "vgnd_v", "phase_mrad"]
-    print("| bench | crossing | " + " | ".join(columns) + " |")
-    print("|" + "---|" * (len(columns) + 2))
-    failed = False
-    for bench, name, values in results:
-        if values is None:
-            failed = True
-            print(f"| {bench} | {name} | " + " | ".join(["run failed"] * len(columns)) + " |")
-            continue
-        cells = [("%.4g" % values[column]) if column in values else "missing" for column in columns]
-        failed = failed or "missing" in cells
-        print(f"| {bench} | {name} | " + " | ".join(cells) + " |")
-    return 1 if failed else 0
+    try:
+        headers = {name: header(LIBRARY.parent, crossing) for name, crossing in CROSSINGS.items()}
+        netlists = sorted((ROOT / args.netlists).glob("arkos_ota_*.spice"))
+        if not netlists:
+            raise CheckError(f"no cell netlists in {args.netlists}")
+        includes = "".join(f".include {path}\n" for path in netlists)
+        decks = []
+        for bench in args.benches:
+            title, body = bench_body(ROOT / "build" / "benches" / f"{bench}.spice")
+            decks += [(bench, name, f"{title}\n{headers[name]}{includes}{body}") for name in CROSSINGS]
+        with ThreadPoolExecutor(args.jobs) as pool:
+            results = list(pool.map(lambda deck: run(*deck, work), decks))
+        rows = []
+        for bench, name, output, failed in results:
+            try:
+                rows.append((bench, name, *cells(output, failed)))
+            except CheckError as error:
+                raise CheckError(f"{bench} at {name}: {error}")
+    except (CheckError, ValueError, subprocess.TimeoutExpired, OSError) as error:
+        print(f"crossings: {error}")
+        return 2
+
+    print("| bench | crossing | " + " | ".join(COLUMNS) + " |")
+    print("|" + "---|" * (len(COLUMNS) + 2))
+    for bench, name, row, _ in rows:
+        print(f"| {bench} | {name} | " + " | ".join(row) + " |")
+    return 1 if any(failed for *_, failed in rows) else 0
 
 
 if __name__ == "__main__":

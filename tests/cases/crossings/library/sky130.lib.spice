@@ -1,0 +1,18 @@
+* two sections of the model library, in its own form
+.lib tt
+.param MC_MM_SWITCH=0
+.include continuous/parameters_fet_tt.spice
+.include continuous/parameters_res_nom.spice
+.include continuous/parameters_cap_nom.spice
+.include continuous/models_fet.spice
+.include rescap/res_typical__cap_typical.spice
+.endl tt
+
+.lib ss
+.param MC_MM_SWITCH=0
+.include continuous/parameters_fet_ss.spice
+.include continuous/parameters_res_nom.spice
+.include continuous/parameters_cap_nom.spice
+.include continuous/models_fet.spice
+.include rescap/res_typical__cap_typical.spice
+.endl ss
