@@ -218,6 +218,20 @@ def check_gm(work):
     return judge("gm of arkos_ota_g", measured, hand_gm(gm_side, rs, alpha, gmb_side), GM_BAND)
 
 
+def mismatch_deck(text):
+    if not re.search(r"^\.lib\s+\S+\s+tt\s*$", text, re.M):
+        raise CheckError("fallback deck does not load the tt section")
+    return re.sub(r"^(\.lib\s+\S+\s+)tt\s*$", r"\1tt_mm", text, flags=re.M)
+
+
+def seeded(text, seed):
+    # the mismatch parameters are drawn while the netlist is read, so a setseed in .control comes
+    # too late and every run drew its own samples. The seed option is read with the netlist.
+    if ".control" not in text:
+        raise CheckError("bench deck has no .control block")
+    return text.replace(".control", f".option seed={seed}\n.control", 1)
+
+
 def check_sigma(work, samples, jobs):
     groups = parse_sizes(ROOT / "cells" / "arkos_ota_a" / "sizes.tcl")
     coefficients = mismatch_coefficients(Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.tech" / "combined")
@@ -233,14 +247,10 @@ def check_sigma(work, samples, jobs):
                               group["w"], group["l"], group["units"]))
     estimate = pelgrom_sigma(contributions, gm)
 
-    text = deck.read_text()
-    if not re.search(r"^\.lib\s+\S+\s+tt\s*$", text, re.M):
-        raise CheckError("fallback deck does not load the tt section")
-    text = re.sub(r"^(\.lib\s+\S+\s+)tt\s*$", r"\1tt_mm", text, flags=re.M)
+    text = mismatch_deck(deck.read_text())
 
     def sample(seed):
-        seeded = text.replace(".control", f".control\nsetseed {seed}", 1)
-        return need(ngspice(seeded, work / f"sigma_{seed}"), "offset_mv")
+        return need(ngspice(seeded(text, seed), work / f"sigma_{seed}"), "offset_mv")
 
     with ThreadPoolExecutor(jobs) as pool:
         offsets = list(pool.map(sample, range(1, samples + 1)))

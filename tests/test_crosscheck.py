@@ -203,6 +203,36 @@ def test_missing_model_folder_fails():
         crosscheck.mismatch_coefficients(CASES / "nokit")
 
 
+def test_seed_is_given_with_the_netlist():
+    text = crosscheck.seeded("title\nxdut a b c\n.control\nop\n.endc\n.end\n", 7)
+    assert text == "title\nxdut a b c\n.option seed=7\n.control\nop\n.endc\n.end\n"
+
+
+def test_seed_needs_a_control_block():
+    with pytest.raises(crosscheck.CheckError):
+        crosscheck.seeded("title\nxdut a b c\n.end\n", 7)
+
+
+def test_mismatch_deck_takes_the_mismatch_section():
+    text = crosscheck.mismatch_deck("title\n.lib /kit/sky130.lib.spice tt\n.end\n")
+    assert ".lib /kit/sky130.lib.spice tt_mm\n" in text
+
+
+def test_mismatch_deck_needs_the_tt_section():
+    with pytest.raises(crosscheck.CheckError):
+        crosscheck.mismatch_deck("title\n.lib /kit/sky130.lib.spice ss\n.end\n")
+
+
+@pytest.mark.built
+def test_mismatch_samples_repeat_with_their_seed():
+    text = crosscheck.mismatch_deck(crosscheck.simdeck("ota_a", "tt").read_text())
+    work = ROOT / "build" / "crosscheck_seeds"
+    offsets = [crosscheck.need(crosscheck.ngspice(crosscheck.seeded(text, seed), work / f"run_{index}"), "offset_mv")
+               for index, seed in enumerate((1, 1, 2))]
+    assert offsets[0] == offsets[1]
+    assert offsets[0] != offsets[2]
+
+
 @pytest.mark.built
 def test_gm_of_ota_g_agrees_with_hand_calculation():
     assert crosscheck.main(["gm"]) == 0
