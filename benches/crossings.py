@@ -23,8 +23,8 @@ COLUMNS = ["gm_us", "range_mv", "gain", "idd_ua", "offset_mv", "e_pos_mv", "vgnd
 MAY_BE_UNMEASURED = {"e_pos_mv"}
 
 
-def header(models, crossing):
-    library = Path(models) / LIBRARY.name
+def header(library, crossing):
+    library = Path(library)
     if not library.is_file():
         raise CheckError(f"model library {library} not found")
     text = library.read_text()
@@ -35,7 +35,7 @@ def header(models, crossing):
     body = body.replace("parameters_res_nom", "parameters_res_" + crossing["res"])
     body = body.replace("parameters_cap_nom", "parameters_cap_" + crossing["cap"])
     body = body.replace("res_typical__cap_typical", f"res_{RESCAP[crossing['res']]}__cap_{RESCAP[crossing['cap']]}")
-    body = re.sub(r"\.include (\S+)", lambda match: f".include {models}/{match.group(1)}", body)
+    body = re.sub(r"\.include (\S+)", lambda match: f".include {library.parent}/{match.group(1)}", body)
     return body + f".temp {crossing['temp']}\n.param vdd={crossing['vdd']}\n"
 
 
@@ -86,7 +86,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
     work = ROOT / "build" / "crossings"
     try:
-        headers = {name: header(LIBRARY.parent, crossing) for name, crossing in CROSSINGS.items()}
+        headers = {name: header(LIBRARY, crossing) for name, crossing in CROSSINGS.items()}
         netlists = sorted((ROOT / args.netlists).glob("arkos_ota_*.spice"))
         if not netlists:
             raise CheckError(f"no cell netlists in {args.netlists}")

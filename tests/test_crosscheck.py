@@ -1,4 +1,5 @@
 import math
+import os
 import shutil
 import subprocess
 import sys
@@ -12,6 +13,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 import crosscheck  # noqa: E402
 
 CASES = ROOT / "tests" / "cases" / "crosscheck"
+LIBRARY = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
 
 
 def test_hand_gm_of_a_plain_pair_is_its_gm():
@@ -214,13 +216,13 @@ def test_seed_needs_a_control_block():
 
 
 def test_mismatch_deck_takes_the_mismatch_section():
-    text = crosscheck.mismatch_deck("title\n.lib /kit/sky130.lib.spice tt\n.end\n")
-    assert ".lib /kit/sky130.lib.spice tt_mm\n" in text
+    text = crosscheck.mismatch_deck(f"title\n.lib {LIBRARY} tt\n.end\n")
+    assert f".lib {LIBRARY} tt_mm\n" in text
 
 
 def test_mismatch_deck_needs_the_tt_section():
     with pytest.raises(crosscheck.CheckError):
-        crosscheck.mismatch_deck("title\n.lib /kit/sky130.lib.spice ss\n.end\n")
+        crosscheck.mismatch_deck(f"title\n.lib {LIBRARY} ss\n.end\n")
 
 
 @pytest.mark.built

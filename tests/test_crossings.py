@@ -68,9 +68,10 @@ def test_garbled_figure_exits_with_cannot_run(monkeypatch, tmp_path, capsys):
     assert "garbled figure gain" in capsys.readouterr().out
 
 
+# the two libraries are text files in the library's form, not decks of the project
 def test_section_is_taken_with_its_passives():
-    text = crossings.header(CASES / "library", SS)
-    assert f".include {CASES / 'library'}/continuous/parameters_fet_ss.spice" in text
+    text = crossings.header(CASES / "library.txt", SS)
+    assert f".include {CASES}/continuous/parameters_fet_ss.spice" in text
     assert "parameters_res_low.spice" in text and "parameters_cap_low.spice" in text
     assert "rescap/res_low__cap_low.spice" in text
     assert text.endswith(".temp 27\n.param vdd=1.2\n")
@@ -78,12 +79,12 @@ def test_section_is_taken_with_its_passives():
 
 def test_missing_section_fails():
     with pytest.raises(crosscheck.CheckError, match="section ss missing"):
-        crossings.header(CASES / "nosection", SS)
+        crossings.header(CASES / "nosection.txt", SS)
 
 
 def test_missing_library_fails():
     with pytest.raises(crosscheck.CheckError, match="not found"):
-        crossings.header(CASES / "nokit" / "libs.tech" / "combined", SS)
+        crossings.header(CASES / "nokit" / "libs.tech" / "combined" / "sky130.lib.spice", SS)
 
 
 def test_missing_library_exits_non_zero(monkeypatch, capsys):
