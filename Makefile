@@ -32,7 +32,7 @@ CELLS := $(sort $(patsubst cells/%/,%,$(dir $(wildcard cells/*/*))))
 BENCHES := $(sort $(basename $(notdir $(wildcard benches/*.sch))))
 LIBRARY := $(wildcard lib/arkos/*.tcl)
 SCHEMATICS := $(wildcard cells/*/*.sch cells/*/*.sym cells/*/sizes.tcl)
-NETLISTER := $(wildcard $(firstword $(NETLIST)) scripts/schematic.tcl)
+NETLISTER := $(wildcard $(firstword $(NETLIST)) scripts/schematic.tcl scripts/common.tcl)
 LAYOUTS := $(CELLS:%=build/layout/%.gds)
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 DECKS := $(BENCHES:%=build/benches/%.spice)
@@ -68,7 +68,7 @@ build/netlist/%.spice: cells/%/$$*.sch $(SCHEMATICS) $(NETLISTER) | build/netlis
 	@test -s $@ || { echo "$(NETLIST) wrote no $@"; exit 1; }
 
 # an OTA bench follows the sizes and bias of its cell
-benches/ota_%.sch: cells/arkos_ota_%/sizes.tcl cells/arkos_ota_$$*/arkos_ota_$$*.sym scripts/bench.tcl scripts/schematic.tcl
+benches/ota_%.sch: cells/arkos_ota_%/sizes.tcl cells/arkos_ota_$$*/arkos_ota_$$*.sym scripts/bench.tcl scripts/common.tcl
 	@$(call stage,bench schematic ota_$*,$(TCLSH) scripts/bench.tcl ota_$* < /dev/null)
 
 build/benches/%.spice: benches/%.sch $(SCHEMATICS) $(NETLISTER) | build/benches
@@ -156,13 +156,18 @@ endef
 simdeck:
 	$(write_wrapper)
 
+# a figure that cannot be measured stops ngspice with an "error:" line and
+# status 1, while "not measured:" lines go into figures.txt with the figures
+FIGURE_LINE = ^[[:space:]]*[A-Za-z_][A-Za-z0-9_]*[[:space:]]*=[[:space:]]*[-+]?[0-9.]
+
 sim: netlist $(SIM_DECK)
 	$(write_wrapper)
-	@$(call stage,sim $(BENCH) $(CORNER),cd $(SIM_DIR) && $(NGSPICE) -b deck.spice > run.log 2>&1)
+	@$(call stage,sim $(BENCH) $(CORNER),cd $(SIM_DIR) && { $(NGSPICE) -b deck.spice > run.log 2>&1 || \
+	  { grep -E '^(error|not measured):' run.log; echo "sim: ngspice failed; see $(SIM_DIR)/run.log"; exit 1; }; })
 	@! grep -nE '^[[:space:]]*(Error|ERROR|Fatal|FATAL)\b|error:|simulation\(s\) aborted|Timestep too small|Unable to open' \
 	  $(SIM_DIR)/run.log || { echo "sim: ngspice reported errors, see $(SIM_DIR)/run.log"; exit 1; }
-	@grep -E '^[[:space:]]*[A-Za-z_][A-Za-z0-9_]*[[:space:]]*=[[:space:]]*[-+]?[0-9.]' $(SIM_DIR)/run.log \
-	  > $(SIM_DIR)/figures.txt || { echo "sim: no figures printed, see $(SIM_DIR)/run.log"; exit 1; }
+	@grep -E '$(FIGURE_LINE)|^not measured: ' $(SIM_DIR)/run.log > $(SIM_DIR)/figures.txt || true
+	@grep -qE '$(FIGURE_LINE)' $(SIM_DIR)/figures.txt || { echo "sim: no figures printed, see $(SIM_DIR)/run.log"; exit 1; }
 	@cat $(SIM_DIR)/figures.txt
 
 clean:

@@ -1,47 +1,20 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
 
-# size checks and drawing procedures of the cell schematics; the script's
-# own command line part is left out, so it writes nothing
-proc load_procedures {path} {
-    if {![file readable $path]} {
-        puts stderr "bench: missing $path"
-        exit 1
-    }
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
-    set command {}
-    foreach line [split $text \n] {
-        append command $line \n
-        if {![info complete $command]} {
-            continue
-        }
-        if {[regexp {^\s*([^#\s]\S*)} $command -> word]} {
-            if {$word ni {proc set}} {
-                break
-            }
-            uplevel #0 $command
-        }
-        set command {}
-    }
-    foreach name {fail number check_sizes read_sizes symbol_pins terminal label text_object} {
-        if {[info procs $name] eq {}} {
-            puts stderr "bench: $path defines no procedure $name"
-            exit 1
-        }
-    }
-}
-load_procedures [file join $root scripts schematic.tcl]
-
-proc fail {message} {
-    puts stderr "bench: $message"
+set program bench
+set common [file join $root scripts common.tcl]
+if {![file readable $common]} {
+    puts stderr "$program: missing $common"
     exit 1
 }
+source $common
 
 set benches {ota_a ota_b ota_r ota_g}
 set bias_keys {tail fold margin_p margin_n}
 
-# res_xhigh_po_0p35, ohm per um of length
+# res_xhigh_po_0p35, ohm per um of length: an ngspice op at tt and 27 C
+# with the combined library reads 184.2 kohm on 25 um (the margin resistors
+# of OTA B, R and G are 8.7 to 25.3 um long). On the 100 um sense resistor
+# it reads 737.4 kohm, so the sensed ratio is 0.9991 at tt.
 set resistance_per_um 7367.0
 
 # sense resistor of the margin currents, um
@@ -55,7 +28,63 @@ set replica {device nfet_05v0_nvt w 10 l 2 resistor 108.6 current 0.5u power 0.8
 # pins of the xschem device sources
 set source_pins {p {0 -30} m {0 30}}
 
-set control {.control
+# ngspice lines that stop the run on a figure that cannot be measured;
+# ngspice exits with the status that quit gives
+proc fatal {name reason} {
+    return "echo 'error: $name not measured, $reason'\n  quit 1"
+}
+
+# k0, the first sample of the rising ramp of vector within half a step of
+# 0 V, so the sample at 0 V
+proc origin {vector name} {
+    string map [list VECTOR $vector MISSING [fatal $name "the ramp does not pass 0 V"]] {let n = length(VECTOR)
+let half = (VECTOR[1] - VECTOR[0]) / 2
+let k0 = 0
+while k0 < n - 1
+  if VECTOR[k0] >= -half
+    break
+  end
+  let k0 = k0 + 1
+end
+if half <= 0 | abs(VECTOR[k0]) > half
+  MISSING
+end}
+}
+
+# the input vin in mV where vector first reaches limit on the way from k0
+# to the end of the ramp (step 1 up, -1 down), interpolated between the
+# samples either side; missing runs when it never does
+proc edge {name vector limit step missing} {
+    if {$step > 0} {
+        set map {FURTHER {k < n - 1} NEXT {k + 1}}
+    } else {
+        set map {FURTHER {k > 0} NEXT {k - 1}}
+    }
+    string map [list {*}$map NAME $name VECTOR $vector LIMIT $limit MISSING $missing] {let k = k0
+let found = 0
+while FURTHER
+  let j = NEXT
+  if VECTOR[j] >= LIMIT
+    let found = 1
+    break
+  end
+  let k = j
+end
+if found
+  let NAME = (vin[k] + (LIMIT - VECTOR[k]) * (vin[j] - vin[k]) / (VECTOR[j] - VECTOR[k])) * 1e3
+  print NAME
+else
+  MISSING
+end}
+}
+
+# no specification row judges the half-slope points, and the degenerated
+# OTAs may compress only beyond the ramp, so those two print a note and go on
+proc unmeasured {name reason} {
+    return "echo 'not measured: $name, $reason'"
+}
+
+set control [join [list {.control
 op
 let idd_ua = i(vmeas) * 1e6
 let vgnd_v = v(vgnd)
@@ -67,33 +96,20 @@ print idd_ua vgnd_v
 * output held at vgnd
 tran 10u 5m 1m 10u
 linearize
-let k0 = 200
-let vin = v(inp) - v(vgnd)
-let n = length(vin)
-let io = i(vo)
+let vin = v(inp) - v(vgnd)} \
+    [origin vin gm_us] \
+    {let io = i(vo)
 let g = deriv(io) / deriv(vin)
+if g[k0] <= 0} \
+    "  [fatal gm_us {output current does not rise with the input at 0 V}]" \
+    {end
 let gm_us = g[k0] * 1e6
 print gm_us
 set gm0 = "$&gm_us"
-let gfixed = abs(g / g[k0])
-let k = k0
-while k < n - 1
-  if gfixed[k + 1] < 0.5
-    break
-  end
-  let k = k + 1
-end
-let e_pos_mv = vin[k] * 1e3
-let k = k0
-while k > 0
-  if gfixed[k - 1] < 0.5
-    break
-  end
-  let k = k - 1
-end
-let e_neg_mv = vin[k] * 1e3
-print e_pos_mv e_neg_mv
-let k = 0
+let drop = 1 - g / g[k0]} \
+    [edge e_pos_mv drop 0.5 1 [unmeasured e_pos_mv "slope stays above half of its value at 0 V up to the end of the ramp"]] \
+    [edge e_neg_mv drop 0.5 -1 [unmeasured e_neg_mv "slope stays above half of its value at 0 V down to the end of the ramp"]] \
+    {let k = 0
 let found = 0
 while k < n - 1
   if io[k] * io[k + 1] <= 0
@@ -105,39 +121,29 @@ end
 if found
   let offset_mv = (vin[k] - io[k] * (vin[k + 1] - vin[k]) / (io[k + 1] - io[k])) * 1e3
   print offset_mv
-end
+else} \
+    "  [fatal offset_mv {output current does not cross zero on the ramp}]" \
+    {end
 
 * output following the input
 alterparam tr=1
 reset
 tran 10u 5m 1m 10u
 linearize
-let k0 = 200
-let vin = v(inp) - v(vgnd)
-let n = length(vin)
-let gtrack = deriv(i(vo)) / deriv(vin)
-let err = abs(gtrack / gtrack[k0] - 1)
-let k = k0
-while k < n - 1
-  if err[k + 1] > 0.05
-    break
-  end
-  let k = k + 1
-end
-let range_pos_mv = vin[k] * 1e3
-let k = k0
-while k > 0
-  if err[k - 1] > 0.05
-    break
-  end
-  let k = k - 1
-end
-let range_neg_mv = vin[k] * 1e3
-let range_mv = range_pos_mv
+let vin = v(inp) - v(vgnd)} \
+    [origin vin range_mv] \
+    {let gtrack = deriv(i(vo)) / deriv(vin)
+if gtrack[k0] <= 0} \
+    "  [fatal range_mv {output current does not rise with the input at 0 V}]" \
+    {end
+let err = abs(gtrack / gtrack[k0] - 1)} \
+    [edge range_pos_mv err 0.05 1 [fatal range_pos_mv "slope error stays below 5 % up to the end of the ramp"]] \
+    [edge range_neg_mv err 0.05 -1 [fatal range_neg_mv "slope error stays below 5 % down to the end of the ramp"]] \
+    {let range_mv = range_pos_mv
 if -range_neg_mv < range_mv
   let range_mv = -range_neg_mv
 end
-print range_pos_mv range_neg_mv range_mv
+print range_mv
 
 * output conductance, inputs at vgnd
 alterparam tr=0
@@ -146,15 +152,19 @@ alterparam so=1
 reset
 tran 10u 5m 1m 10u
 linearize
-let vout = v(out) - v(ob)
-let gout = -deriv(i(vo)) / deriv(vout)
-let gain = $gm0 * 1e-6 / gout[200]
+let vout = v(out) - v(ob)} \
+    [origin vout gain] \
+    {let gout = -deriv(i(vo)) / deriv(vout)
+if gout[k0] <= 0} \
+    "  [fatal gain {output conductance at 0 V is not positive}]" \
+    {end
+let gain = $gm0 * 1e-6 / gout[k0]
 print gain
 
 ac lin 1 100k 100k
 let phase_mrad = phase(i(vo)) * 1e3
 print phase_mrad
-.endc}
+.endc}] \n]
 
 # inputs
 proc read_bias {path} {
@@ -201,15 +211,7 @@ proc cell_pins {cell} {
     if {![file readable $path]} {
         error "missing cell symbol $path"
     }
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
-    set pins [dict create]
-    foreach line [split $text \n] {
-        if {[regexp {^B 5 (\S+) (\S+) (\S+) (\S+) \{.*name=(\w+)} $line -> x0 y0 x1 y1 name]} {
-            dict set pins $name [list [number [expr {($x0 + $x1) / 2.0}]] [number [expr {($y0 + $y1) / 2.0}]]]
-        }
-    }
+    set pins [pin_centres $path]
     set expected [dict keys $::ports]
     if {[dict keys $pins] ne $expected} {
         error "$path: pins [dict keys $pins], expected $expected"
@@ -374,43 +376,8 @@ proc generate {bench} {
     return [bench_text $bench $cell $sizes $bias]
 }
 
-# command line: [-check] [bench ...]
-set check 0
-set chosen {}
-foreach word $argv {
-    switch -glob -- $word {
-        -check {set check 1}
-        -* {fail "unknown option $word (known: -check)"}
-        default {lappend chosen $word}
-    }
-}
-if {$chosen eq {}} {
-    set chosen $benches
+proc target {bench} {
+    file join $::root benches $bench.sch
 }
 
-set stale {}
-foreach bench $chosen {
-    if {[catch {generate $bench} text]} {
-        fail $text
-    }
-    set target [file join $root benches $bench.sch]
-    if {$check} {
-        set old {}
-        if {[file readable $target]} {
-            set channel [open $target]
-            set old [read $channel]
-            close $channel
-        }
-        if {$old ne $text} {
-            lappend stale $bench
-        }
-        continue
-    }
-    set channel [open $target w]
-    puts -nonewline $channel $text
-    close $channel
-    puts "wrote $target"
-}
-if {$stale ne {}} {
-    fail "out of date with sizes.tcl: [join $stale {, }]"
-}
+generate_files $argv $benches

@@ -1,15 +1,13 @@
 import os
 import re
-import shutil
 import subprocess
-from pathlib import Path
 
 import pytest
 
-ROOT = Path(__file__).resolve().parent.parent
+from conftest import CELL, ROOT, run
+
 CELLS = ["arkos_ota_a", "arkos_ota_b", "arkos_ota_r", "arkos_ota_g"]
 PORTS = "inp inn out vbn vbp vcp vcn vdd vss".split()
-CELL = "arkos_ota_t"
 
 # own sizes, so that the lead's sizing changes leave these cases alone
 GROUPS = {
@@ -32,33 +30,6 @@ def sizes_text(**changes):
             groups[group] = entry
     lines = "".join(f"    {group} {{{entry}}}\n" for group, entry in groups.items())
     return f"set sizes {{\n{lines}}}\n"
-
-
-@pytest.fixture
-def project(tmp_path):
-    folder = tmp_path / "project"
-    (folder / "scripts").mkdir(parents=True)
-    for name in ("schematic.tcl", "netlist.sh", "operating_point.sh"):
-        shutil.copy2(ROOT / "scripts" / name, folder / "scripts" / name)
-    shutil.copy2(ROOT / "xschemrc", folder / "xschemrc")
-    cell = folder / "cells" / CELL
-    cell.mkdir(parents=True)
-    shutil.copy2(ROOT / "cells" / "arkos_ota_b" / "arkos_ota_b.sym", cell / f"{CELL}.sym")
-    (cell / "sizes.tcl").write_text(sizes_text())
-    (folder / "benches").mkdir()
-    return folder
-
-
-def run(command, cwd, **environment):
-    env = dict(os.environ)
-    env["HOME"] = str(Path(cwd).parent / "home")
-    for name, value in environment.items():
-        if value is None:
-            env.pop(name, None)
-        else:
-            env[name] = value
-    return subprocess.run([str(part) for part in command], cwd=cwd, env=env, capture_output=True, text=True,
-                          timeout=300, stdin=subprocess.DEVNULL)
 
 
 def generate(project, *arguments, **environment):
@@ -184,6 +155,14 @@ def test_generate_without_kit(project, tmp_path, kit, message):
     assert message in result.stderr
 
 
+def test_generate_without_common_script(project):
+    (project / "scripts" / "common.tcl").unlink()
+    result = generate(project)
+    assert result.returncode == 1
+    assert "schematic: missing" in result.stderr and "common.tcl" in result.stderr
+    assert not (project / "cells" / CELL / f"{CELL}.sch").exists()
+
+
 def test_check_finds_stale(project):
     assert generate(project).returncode == 0
     (project / "cells" / CELL / "sizes.tcl").write_text(sizes_text(pcasc="device pfet_01v8_lvt w 4 l 2 units 1"))
@@ -293,9 +272,10 @@ def test_operating_point_garbled_current(project):
     assert "a current is a number" in result.stderr
 
 
-# the benches in plain ngspice, after make has built the netlists and decks
-FIGURES = {"idd_ua", "vgnd_v", "gm_us", "e_pos_mv", "e_neg_mv", "offset_mv", "range_pos_mv", "range_neg_mv", "range_mv",
-           "gain", "phase_mrad"}
+# the benches in plain ngspice, after make has built the netlists and decks;
+# the half-slope points may be noted as not measured instead
+FIGURES = {"idd_ua", "vgnd_v", "gm_us", "offset_mv", "range_pos_mv", "range_neg_mv", "range_mv", "gain", "phase_mrad"}
+NOTED = {"e_pos_mv", "e_neg_mv"}
 
 
 @pytest.mark.built
@@ -306,6 +286,9 @@ def test_bench_sim(tmp_path, bench):
                              f"SIM_DIR={tmp_path}"], cwd=ROOT, env=environment, capture_output=True, text=True,
                             timeout=600, stdin=subprocess.DEVNULL)
     assert result.returncode == 0, result.stdout + result.stderr
-    figures = dict(re.findall(r"^(\w+) = (\S+)$", (tmp_path / "figures.txt").read_text(), re.M))
+    text = (tmp_path / "figures.txt").read_text()
+    figures = dict(re.findall(r"^(\w+) = (\S+)$", text, re.M))
+    noted = re.findall(r"^not measured: (\w+), \S", text, re.M)
     assert FIGURES <= set(figures)
+    assert sorted(noted + [name for name in figures if name in NOTED]) == sorted(NOTED)
     assert float(figures["gm_us"]) > 0
