@@ -84,6 +84,12 @@ proc unmeasured {name reason} {
     return "echo 'not measured: $name, $reason'"
 }
 
+# a range side beyond the ramp is longer than any side measured inside it,
+# so it is noted and stands as a large value that range_mv never picks
+proc beyond {name value reason} {
+    return "[unmeasured $name $reason]\n  let $name = $value"
+}
+
 set control [join [list {.control
 op
 let idd_ua = i(vmeas) * 1e6
@@ -137,12 +143,15 @@ if gtrack[k0] <= 0} \
     "  [fatal range_mv {output current does not rise with the input at 0 V}]" \
     {end
 let err = abs(gtrack / gtrack[k0] - 1)} \
-    [edge range_pos_mv err 0.05 1 [fatal range_pos_mv "slope error stays below 5 % up to the end of the ramp"]] \
-    [edge range_neg_mv err 0.05 -1 [fatal range_neg_mv "slope error stays below 5 % down to the end of the ramp"]] \
+    [edge range_pos_mv err 0.05 1 [beyond range_pos_mv 1e6 "slope error stays below 5 % up to the end of the ramp"]] \
+    [edge range_neg_mv err 0.05 -1 [beyond range_neg_mv -1e6 "slope error stays below 5 % down to the end of the ramp"]] \
     {let range_mv = range_pos_mv
 if -range_neg_mv < range_mv
   let range_mv = -range_neg_mv
 end
+if range_mv > 1e5} \
+    "  [fatal range_mv {slope error stays below 5 % over the whole ramp}]" \
+    {end
 print range_mv
 
 * output conductance, inputs at vgnd

@@ -85,6 +85,7 @@ CASES = {
     "positive_side_smaller": Ota(offset=1.5e-3, positive=0.4, negative=ratio_at_end(0.51)),
     "negative_side_smaller": Ota(offset=-1.5e-3, positive=ratio_at_end(0.49), negative=0.4),
     "range_at_ramp_ends": Ota(positive=range_at(0.396), negative=error_at_end(0.049)),
+    "range_inside_both_ends": Ota(positive=error_at_end(0.049), negative=error_at_end(0.049)),
     "linear": Ota(),
     "no_zero_crossing": Ota(offset=0.5),
     "output_conductance_negative": Ota(go=-GO, positive=0.4, negative=0.4),
@@ -217,18 +218,27 @@ def test_range_just_inside_ramp_end(results):
     assert result.figures["range_pos_mv"] == pytest.approx(ota.range_edge(ota.positive), abs=EDGE_MV)
 
 
-def test_range_not_reached(results):
-    # the slope error stays at 4.9 % or below on the negative side
+def test_range_one_side_beyond_ramp(results):
+    # the slope error stays at 4.9 % or below on the negative side, which is
+    # then longer than the measured positive side
     result = results["range_at_ramp_ends"]
-    check_failed(result, "range_neg_mv")
-    assert "range_neg_mv" not in result.figures and "range_mv" not in result.figures
-    assert "gain" not in result.figures
+    check_passed(result)
+    assert "range_neg_mv" not in result.figures
+    assert "range_neg_mv" in result.notes
+    assert result.figures["range_mv"] == pytest.approx(result.figures["range_pos_mv"], abs=0.001)
+
+
+def test_range_not_reached_on_either_side_fails(results):
+    result = results["range_inside_both_ends"]
+    check_failed(result, "range_mv")
+    assert {"range_pos_mv", "range_neg_mv"} <= set(result.notes)
+    assert "range_mv" not in result.figures and "gain" not in result.figures
 
 
 def test_linear_ota_fails(results):
     result = results["linear"]
-    check_failed(result, "range_pos_mv")
-    assert result.notes == ["e_pos_mv", "e_neg_mv"]
+    check_failed(result, "range_mv")
+    assert result.notes == ["e_pos_mv", "e_neg_mv", "range_pos_mv", "range_neg_mv"]
     assert result.figures["gm_us"] == pytest.approx(GM * 1e6, rel=1e-3)
     assert "range_pos_mv" not in result.figures and "range_mv" not in result.figures
 
