@@ -8,9 +8,9 @@ design plan, and the finding is covered only when the named test or run exists a
 is open, with the stage that adds the test or run (Oscillator, section Build stages). The failing cases of R1 to
 R13, of the third review's findings and of S1 to S8 quote those reviews' own probes and hand estimates. Every
 measured figure of this project below (the offsets of case 1 and S1, and the figures in the Fix, Test and Status
-columns) comes from ``signoff run signoff/arkos.toml`` at commit 98f4210 on 2026-12-23 on the extracted
-netlists, or from the crossings run on its netlists, both given in Transconductors, sections Measured figures and
-Crossings.
+columns) comes from ``signoff run signoff/arkos.toml`` at commit 2e3f230 on 2026-12-24 on the extracted
+netlists, or from the crossings run on such netlists, both given in Transconductors, sections Measured figures and
+Crossings. The offsets were first measured at commit 98f4210 and that run gave the same values.
 
 Findings
 --------
@@ -44,7 +44,7 @@ Findings
        and vgnd is a replica of the input stage.
      - A linear-range row of OTA B, R and G at all five corners, and the crossings run of the
        OTA benches (Transconductors, sections Measured figures and Crossings).
-     - rows covered: worst ranges 236, 236 and 166 mV; four crossing cases below their rows are listed
+     - rows covered: worst ranges 236, 237 and 168 mV; four crossing cases below their rows are listed
    * - R3. The gyrator OTAs as first planned give a Q near 4.
      - With D = 5 and about 5.6 uA a side, the simple output stage has an intrinsic gain of 10.8, which gives
        Q = 4.4 at 100.8 kHz. Longer devices reached a gain of 67 but moved the mirror poles down to 1.3 MHz to
@@ -124,8 +124,10 @@ Findings
        10 uA, and grows to about 77 mV at 125 C. Degeneration can only raise it.
      - minor
      - OTA A stays undegenerated, and the other linear ranges are sized for E at 125 C.
-     - The OTA linear-range rows; E of OTA A is printed at every corner.
-     - covered: E of A is 48 mV cold, 62 mV at ``tt``, 82 mV hot
+     - The OTA linear-range rows; E of OTA A is printed at every corner. Because E measured 83.3 mV at the hot
+       corners, above the estimate, B and R have range rows of 250 mV (3 E) and G one of 167 mV (2 E) there.
+     - covered: E of A is 49 mV cold, 63.5 mV at ``tt``, 83.3 mV hot; hot ranges at least 256 mV (B, R) and
+       168 mV (G)
    * - R13. The legacy model library rejects the planned native size.
      - The older ``libs.tech/ngspice`` library holds the native device at nine sizes only and rejected W 20
        L 0.9. The combined library that sign-off uses accepts it, and the two differ strongly in the native
@@ -225,7 +227,7 @@ Its findings and what was done with them:
      - serious
      - None within 14 uA: about 7.8 uA a side would hold 4 E. The swing is rechecked with the
        normalisation in stage 2.
-     - The stretch row ``ota_g_range_v3`` (4 E at 125 C, 308 mV), measured 166 mV.
+     - The stretch row ``ota_g_range_v3`` (4 E at 125 C, 308 mV), measured 168 mV.
      - still open, listed as ``design:miss:ota_g_v3_swing``
    * - T3
      - Offsets are set by the DC current sources over G.

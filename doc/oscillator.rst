@@ -161,8 +161,10 @@ inversion and grows in proportion to absolute temperature. The design value is
 58 mV at 27 C, which gives an estimate of 77 mV at 125 C. Every linear range is
 sized for E at 125 C, and a row written as a multiple of E uses that estimate
 (2 E is 154 mV, 3 E is 231 mV and 4 E is 308 mV). The measured E of OTA A is
-given in Transconductors, section Measured figures. Note that it is 82 mV at
-the hot corners, above the estimate.
+given in Transconductors, section Measured figures. It reaches 83.3 mV at the
+hot corners, above the estimate, so the ranges of OTA B and R also have rows
+of 250 mV (3 E) and the range of OTA G a row of 167 mV (2 E) at ``ff_hot`` and
+``sf_hot``.
 
 Normalised parameters
 ---------------------
@@ -225,7 +227,7 @@ to the first normalised equation:
 where dG is the input offset of gyrator OTA C, dA that of OTA A, dB that of
 OTA B and dR1 that of the resistor OTA that drives v1. The offsets measured on
 the built cells (18.4 mV for B, 15.3 mV for R and 9.0 mV for G at one sigma,
-from the sign-off run at commit 98f4210, Transconductors, section Measured
+from the sign-off runs at commits 98f4210 and 2e3f230, Transconductors, section Measured
 figures) give s a sigma of about 0.36, while the double scroll tolerates well
 under 0.1. The offsets come from the DC current sources (tails and PMOS
 sources), which have only 0.11 V across them at 1.14 V and -40 C. Larger

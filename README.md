@@ -87,6 +87,8 @@ Three scripts in `benches/` characterise the OTAs beyond the sign-off rows. None
 | `python3 benches/branches.py` | current of each branch of every OTA at the five corners, schematic netlists |
 | `python3 benches/crossings.py --netlists build/signoff/arkos/netlists` | every OTA bench at the four crossings, on the netlists extracted by a sign-off run |
 
+Each script exits 0 when its checks hold, 1 when a check fails, and 2 when it cannot run (a missing or garbled figure, file or library section). `make sim` prints every figure and every `not measured:` line of the testbench, and fails when ngspice reports an error, so a figure that a row judges and that cannot be measured fails it (Transconductors, section Figures).
+
 ## Repository
 
 | Folder | Contents |
