@@ -176,22 +176,6 @@ print phase_mrad
 .endc}] \n]
 
 # inputs
-proc read_bias {path} {
-    set reader [interp create]
-    try {
-        $reader eval [list source $path]
-        if {![$reader eval {info exists bias}]} {
-            error "$path does not set bias"
-        }
-        set bias [$reader eval {set bias}]
-    } on error message {
-        error "cannot read $path: $message"
-    } finally {
-        interp delete $reader
-    }
-    return $bias
-}
-
 proc check_bias {path bias} {
     if {[catch {dict size $bias}]} {
         error "$path: bias is not a dict"
@@ -381,7 +365,7 @@ proc generate {bench} {
     set cell arkos_$bench
     set path [file join $::root cells $cell sizes.tcl]
     set sizes [check_sizes $path [read_sizes $path]]
-    set bias [check_bias $path [read_bias $path]]
+    set bias [check_bias $path [read_table $path bias]]
     return [bench_text $bench $cell $sizes $bias]
 }
 

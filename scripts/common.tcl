@@ -71,23 +71,28 @@ proc symbol_pins {device} {
     pin_centres $path
 }
 
-proc read_sizes {path} {
+# a variable of a sizes file, read in its own interpreter
+proc read_table {path name} {
     if {![file readable $path]} {
         error "missing sizes file $path"
     }
     set reader [interp create]
     try {
         $reader eval [list source $path]
-        if {![$reader eval {info exists sizes}]} {
-            error "$path does not set sizes"
+        if {![$reader eval [list info exists $name]]} {
+            error "$path does not set $name"
         }
-        set sizes [$reader eval {set sizes}]
+        set value [$reader eval [list set $name]]
     } on error message {
         error "cannot read $path: $message"
     } finally {
         interp delete $reader
     }
-    return $sizes
+    return $value
+}
+
+proc read_sizes {path} {
+    read_table $path sizes
 }
 
 proc check_group {path group kind entry} {
