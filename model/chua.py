@@ -1,0 +1,34 @@
+import numpy as np
+
+
+def diode(x, a, b):
+    """normalised Chua diode current, inner slope a, outer slope b, breakpoints at 1"""
+    return b * x + 0.5 * (a - b) * (np.abs(x + 1) - np.abs(x - 1))
+
+
+def ideal(alpha, beta, a, b, s=0.0):
+    """derivative of the normalised three-segment equations with a constant offset s"""
+    def derivative(state):
+        x, y, z = state
+        return np.stack((alpha * (y - x - diode(x, a, b) + s), x - y + z, -beta * y))
+    return derivative
+
+
+def integrate(derivative, state, step, steps, every=1):
+    """fixed-step RK4; state is (variables, samples) or (variables,), steps and every are counts"""
+    state = np.array(state, dtype=float)
+    if steps < 1 or every < 1 or steps % every:
+        raise ValueError(f"steps ({steps}) must be a positive multiple of every ({every})")
+    record = np.empty((steps // every + 1,) + state.shape)
+    record[0] = state
+    half = step / 2
+    for index in range(1, steps + 1):
+        k1 = derivative(state)
+        k2 = derivative(state + half * k1)
+        k3 = derivative(state + half * k2)
+        k4 = derivative(state + step * k3)
+        state = state + step / 6 * (k1 + 2 * k2 + 2 * k3 + k4)
+        if index % every == 0:
+            record[index // every] = state
+    times = step * every * np.arange(record.shape[0])
+    return times, record
