@@ -6,11 +6,17 @@ def diode(x, a, b):
     return b * x + 0.5 * (a - b) * (np.abs(x + 1) - np.abs(x - 1))
 
 
-def ideal(alpha, beta, a, b, s=0.0):
-    """derivative of the normalised three-segment equations with a constant offset s"""
+def clipped_diode(x, a, b, limit):
+    """five segments: the outer segment ends at plus and minus limit, beyond which the current is flat"""
+    return diode(x, a, b) + 0.5 * b * (np.abs(x + limit) - np.abs(x - limit) - 2 * x)
+
+
+def ideal(alpha, beta, a, b, s=0.0, limit=None):
+    """derivative of the normalised equations with a constant offset s; limit clips the outer segment"""
     def derivative(state):
         x, y, z = state
-        return np.stack((alpha * (y - x - diode(x, a, b) + s), x - y + z, -beta * y))
+        current = diode(x, a, b) if limit is None else clipped_diode(x, a, b, limit)
+        return np.stack((alpha * (y - x - current + s), x - y + z, -beta * y))
     return derivative
 
 
