@@ -57,10 +57,12 @@ class Outcome:
 
 
 def settle_periods(times, q, period):
-    """periods after the release until the correction stays within SETTLE_BAND of its start-to-end step"""
-    final = q[q.shape[0] * 3 // 4:].mean(axis=0)
+    """periods after the release until the correction stays within SETTLE_BAND of its start-to-end
+    step, or within three times its ripple where that is wider"""
+    tail = q[q.shape[0] * 3 // 4:]
+    final = tail.mean(axis=0)
     step = np.abs(q[0] - final)
-    band = np.maximum(SETTLE_BAND * step, 1e-3)
+    band = np.maximum(SETTLE_BAND * step, 3 * tail.std(axis=0))
     outside = np.abs(q - final) > band
     last = np.where(outside.any(axis=0), outside.shape[0] - 1 - np.argmax(outside[::-1], axis=0), 0)
     return times[last] / period

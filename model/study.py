@@ -45,7 +45,7 @@ REFERENCES = {
 }
 
 # circuit choices
-RESONANCE_HZ = 100e3
+RESONANCE_HZ = 50e3
 EXTERNAL_PF = 0.2
 SERVO_OTA = "arkos_ota_r"
 PROPORTIONAL = 3.0
@@ -97,7 +97,8 @@ def choose(finalists):
 
 def circuit_values(centre, ratio, figures):
     energy = model.breakpoint_mv(figures, "tt") * 1e-3
-    gr = figures[("arkos_ota_r", "tt")]["gm_us"] * 1e-6
+    # gc and gd stay at the built gyrator OTA, so the swing of z sets gR
+    gr = figures[("arkos_ota_g", "tt")]["gm_us"] * 1e-6 / ratio
     c2 = np.sqrt(centre.beta) * gr / (2 * np.pi * RESONANCE_HZ)
     c3 = ratio ** 2 * c2 / centre.beta
     values = normalise.circuit(centre.alpha, centre.beta, centre.a, centre.b, energy, c2, c3, gr=gr)
@@ -348,11 +349,28 @@ def area_left(values):
     }
 
 
+def hold_check(base, centre, gain, sense):
+    """largest |x| during the auto-zero phase with the integrator alone and with the fast mode"""
+    result = {}
+    for name, proportional in (("integrator alone", 0.0), ("proportional and integral", PROPORTIONAL)):
+        circuit = with_servo(base, centre, gain, sense_offset=sense)
+        circuit = circuit.replace(servo=dataclasses.replace(circuit.servo, proportional=proportional))
+        step = orbit.period(centre.beta) / orbit.STEPS_PER_PERIOD
+        with np.errstate(over="ignore", invalid="ignore"):
+            _, record, _ = model.run_phases(circuit, np.zeros(4), step,
+                                            [(model.AUTOZERO, servo.AUTOZERO_PERIODS * orbit.STEPS_PER_PERIOD)], 10)
+        x = record[:, 0]
+        result[name] = float(np.nanmax(np.abs(x))) if np.all(np.isfinite(x)) else float("inf")
+    return result
+
+
 def corner_runs(centre, ratio, figures, values, gain):
     results = {}
     for corner in CORNERS:
         circuit, _, energy = corner_circuit(centre, ratio, figures, corner, values)
-        outcome = servo.release(with_servo(circuit, centre, gain), centre.beta, 0.0, "autozero")
+        # a sense offset of one sigma moves the release point off the equilibrium
+        sense = SENSE_SIGMA_MV / energy
+        outcome = servo.release(with_servo(circuit, centre, gain, sense_offset=sense), centre.beta, 0.0, "autozero")
         verdict = outcome.verdicts[0]
         results[corner] = {"E mV": energy, "double scroll": bool(outcome.scroll[0]),
                            "verdict": describe(verdict, float("nan")).split(", peak")[0]}
@@ -490,9 +508,7 @@ def run(figures, output, stamp, benchmark_only):
         "proportional and integral": servo.growth(with_servo(base, centre, gain), model.AUTOZERO)
         * orbit.period(centre.beta),
     }
-    held = servo.release(pure, centre.beta, 0.0, "autozero")
-    results["integrator alone holds v1"] = bool(np.all(np.isfinite(held.correction_autozero)) and
-                                                abs(float(held.correction_autozero[0])) < 10)
+    results["autozero hold"] = hold_check(base, centre, gain, SENSE_SIGMA_MV / energy)
 
     results["corners"] = corner_runs(centre, ratio, figures, values, gain)
     results["basin"], attractor = basin(centre, ratio, figures, values)
