@@ -93,8 +93,8 @@ def test_generate(project):
     assert re.search(r"^C \{vsource\.sym\} .*\{name=Vdd value=\"\\\{vdd\\\}\"", text, re.M)
     assert re.search(r"^C \{sky130_fd_pr/corner\.sym\} .*corner=tt\}$", text, re.M)
     assert "{name=control only_toplevel=true value=\".param vdd=1.2\n" in text
-    assert ".control\nop\n" in text and "print phase_mrad\n.endc\"}" in text
-    assert f"value=\"** {BENCH}: transconductance, linear range, gain, offset, current and phase of {CELL}\"" in text
+    assert ".control\nop\n" in text and "print cout_ff gout_ns\n.endc\"}" in text
+    assert f"value=\"** {BENCH}: transconductance, linear range, gain, offset, current, phase and capacitances of {CELL}\"" in text
     assert generate(project, "-check").returncode == 0
 
 
@@ -242,7 +242,7 @@ def expected_elements():
         "Xrs": "rs 0 0 sky130_fd_pr__res_xhigh_po_0p35 L=100 mult=1 m=1",
         "Vx": "inp vgnd dc 0 ac 1 pwl(0 0 1m {-0.4 * sx} 5m {0.4 * sx})",
         "Eo": "ob 0 vol='v(vgnd) + tr * (v(inp) - v(vgnd))'",
-        "Vo": "out ob dc 0 pwl(0 0 1m {-0.01 * so} 5m {0.01 * so})",
+        "Vo": "out ob dc 0 ac 0 pwl(0 0 1m {-0.01 * so} 5m {0.01 * so})",
     }
 
 
@@ -253,7 +253,7 @@ def test_netlist(project):
     text = (project / "build" / "benches" / f"{BENCH}.spice").read_text()
     lines = text.splitlines()
     assert lines[0].startswith("** sch_path: ")
-    assert f"** {BENCH}: transconductance, linear range, gain, offset, current and phase of {CELL}" in lines[:4]
+    assert f"** {BENCH}: transconductance, linear range, gain, offset, current, phase and capacitances of {CELL}" in lines[:4]
     body = text.split(".control")[0]
     elements = {words[0]: " ".join(words[1:]) for words in map(str.split, body.splitlines())
                 if words and re.match(r"[A-Za-z]", words[0])}

@@ -11,6 +11,8 @@ from conftest import ROOT, make_project, run
 BENCH = "ota_t"
 GM = 10e-6
 GO = 0.02e-6
+CIN = 100e-15
+COUT = 40e-15
 RAMP_END = 0.4
 STEP_MV = 2.0
 # a tenth of a ramp step, so a figure taken at the last sample before a
@@ -42,6 +44,8 @@ def sizes_text():
 # with s the compression scale of each side (None for no compression), so
 # the slope falls as 1 - (x / s)^4. The current comes from ground, so the
 # vgnd replica is not loaded, and a fixed 5 uA stands for the supply current.
+# Capacitors to ground on inp and out, and any further elements in load,
+# stand for the cell's own capacitances.
 @dataclass
 class Ota:
     gm: float = GM
@@ -49,6 +53,9 @@ class Ota:
     offset: float = 0.0
     positive: float | None = None
     negative: float | None = None
+    input_capacitance: float = CIN
+    output_capacitance: float = COUT
+    load: str = ""
 
     def element(self):
         x = "v(inp,vgnd)"
@@ -56,7 +63,14 @@ class Ota:
         if self.positive or self.negative:
             scale = [side ** 4 if side else 1e12 for side in (self.positive, self.negative)]
             current += f" - {x}*{x}*{x}*{x}*{x} / (5 * ({x} > 0 ? {scale[0]:.12g} : {scale[1]:.12g}))"
-        return f"Bdut 0 out I={self.gm:.12g} * ({current}) - {self.go:.12g} * v(out,vgnd)\nIdut vdd_dut 0 5u"
+        lines = [f"Bdut 0 out I={self.gm:.12g} * ({current}) - {self.go:.12g} * v(out,vgnd)", "Idut vdd_dut 0 5u"]
+        if self.input_capacitance:
+            lines.append(f"Cdut_inp inp 0 {self.input_capacitance:.12g}")
+        if self.output_capacitance:
+            lines.append(f"Cdut_out out 0 {self.output_capacitance:.12g}")
+        if self.load:
+            lines.append(self.load)
+        return "\n".join(lines)
 
     # hand values, mV
     def half_slope(self, side):
@@ -90,6 +104,11 @@ CASES = {
     "no_zero_crossing": Ota(offset=0.5),
     "output_conductance_negative": Ota(go=-GO, positive=0.4, negative=0.4),
     "inverted": Ota(gm=-GM),
+    "capacitances": Ota(go=2.5 * GO, positive=0.4, negative=0.4),
+    "input_capacitor_missing": Ota(input_capacitance=0, positive=0.4, negative=0.4),
+    # 10 mH and 1 nF in series are inductive at 100 kHz, and 10 kohm damps the
+    # ringing that the corners of the gain ramp would start
+    "output_inductive": Ota(positive=0.4, negative=0.4, load="Lload out nl 10m\nRload nl nc 10k\nCload nc 0 1n"),
 }
 
 
@@ -259,6 +278,45 @@ def test_inverted_ota_fails(results):
     result = results["inverted"]
     check_failed(result, "gm_us")
     assert "gm_us" not in result.figures
+
+
+# within 2 %, which catches a factor of 2 or a sign swap
+def test_capacitances_and_output_conductance(results):
+    ota = CASES["capacitances"]
+    result = results["capacitances"]
+    check_passed(result)
+    figures = result.figures
+    assert figures["cin_ff"] == pytest.approx(ota.input_capacitance * 1e15, rel=0.02)
+    assert figures["cout_ff"] == pytest.approx(ota.output_capacitance * 1e15, rel=0.02)
+    assert figures["gout_ns"] == pytest.approx(ota.go * 1e9, rel=0.02)
+    assert figures["gout_ns"] == pytest.approx(figures["gm_us"] / figures["gain"] * 1e3, rel=0.02)
+
+
+def test_capacitances_of_each_case(results):
+    # the default capacitors, read by a run with its own output conductance
+    figures = results["positive_side_smaller"].figures
+    assert figures["cin_ff"] == pytest.approx(CIN * 1e15, rel=0.02)
+    assert figures["cout_ff"] == pytest.approx(COUT * 1e15, rel=0.02)
+    assert figures["gout_ns"] == pytest.approx(GO * 1e9, rel=0.02)
+
+
+def test_no_input_capacitance_fails(results):
+    result = results["input_capacitor_missing"]
+    check_failed(result, "cin_ff")
+    assert "error: cin_ff not measured, imaginary part of the input admittance at 100 kHz is not positive and finite" \
+        in result.output.splitlines()
+    assert "phase_mrad" in result.figures
+    assert "cin_ff" not in result.figures and "cout_ff" not in result.figures
+
+
+def test_inductive_output_fails(results):
+    result = results["output_inductive"]
+    check_failed(result, "cout_ff")
+    assert "error: cout_ff not measured, imaginary part of the output admittance at 100 kHz is not positive and finite" \
+        in result.output.splitlines()
+    assert result.figures["cin_ff"] == pytest.approx(CIN * 1e15, rel=0.02)
+    assert "gain" in result.figures
+    assert "cout_ff" not in result.figures and "gout_ns" not in result.figures
 
 
 # make sim on a behavioural deck: its exit status, and the notes in figures.txt
