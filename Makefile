@@ -42,7 +42,7 @@ DECKS := $(BENCHES:%=build/benches/%.spice)
 # timing: $(call stage,NAME,COMMAND) prints "stage NAME: N s" and keeps the exit status
 stage = start=$$SECONDS; ( $(2) ); status=$$?; echo "stage $(1): $$((SECONDS - start)) s"; exit $$status
 
-.PHONY: all layout netlist benches guardring antenna signoff test sim simdeck clean $(CELLS)
+.PHONY: all layout netlist benches guardring antenna signoff test sim simdeck study clean $(CELLS)
 
 all: signoff
 
@@ -93,6 +93,10 @@ antenna: layout
 
 signoff: layout netlist benches guardring antenna
 	@$(call stage,signoff,$(SIGNOFF))
+
+# design-centre study, outside CI: doc/study/results.json and the plots, about 10 minutes
+study:
+	@$(call stage,study,$(PYTHON) model/study.py)
 
 # tcltest exits 0 on failed tests, so its summary is read as well
 TCLTEST = mkdir -p build && $(TCLSH) tests/tcl/all.tcl < /dev/null 2>&1 | tee build/tcltest.log; code=$$?; \

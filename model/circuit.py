@@ -220,3 +220,23 @@ def bounded_circuit(alpha, beta, a, b, ratio, figures, corner, c2_pf, loss=0.0,
     # the loss at v3 is a transconductor of the G type, so it follows G's gm
     drift = figures[("arkos_ota_g", corner)]["gm_us"] / figures[("arkos_ota_g", "tt")]["gm_us"]
     return Circuit(c1=c1, c2=c2, c3=c3, otas=otas, loss=loss * drift), drawn, energy
+
+
+def stack(circuits):
+    """one circuit whose parameters hold one column per given circuit"""
+    def column(values):
+        return np.array([np.asarray(value, float) for value in values], float)
+
+    first = circuits[0]
+    otas = {}
+    for name, ota in first.otas.items():
+        group = [circuit.otas[name] for circuit in circuits]
+        otas[name] = Ota(gm=column(o.gm for o in group), knee_pos=column(o.knee_pos for o in group),
+                         knee_neg=column(o.knee_neg for o in group), sharpness=ota.sharpness,
+                         go=column(o.go for o in group), offset=column(o.offset for o in group), tanh=ota.tanh)
+    servos = [circuit.servo for circuit in circuits]
+    settings = Servo(**{field.name: column(getattr(item, field.name) for item in servos)
+                        for field in dataclasses.fields(Servo)})
+    return Circuit(c1=column(c.c1 for c in circuits), c2=column(c.c2 for c in circuits),
+                   c3=column(c.c3 for c in circuits), otas=otas, loss=column(c.loss for c in circuits),
+                   servo=settings)

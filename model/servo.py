@@ -53,19 +53,26 @@ class Outcome:
     ripple: np.ndarray
     settle: np.ndarray
     correction_autozero: np.ndarray
+    servo_residual: np.ndarray
     verdicts: list
 
 
-def settle_periods(times, q, period):
-    """periods after the release until the correction stays within SETTLE_BAND of its start-to-end
-    step, or within three times its ripple where that is wider"""
-    tail = q[q.shape[0] * 3 // 4:]
-    final = tail.mean(axis=0)
-    step = np.abs(q[0] - final)
-    band = np.maximum(SETTLE_BAND * step, 3 * tail.std(axis=0))
-    outside = np.abs(q - final) > band
-    last = np.where(outside.any(axis=0), outside.shape[0] - 1 - np.argmax(outside[::-1], axis=0), 0)
-    return times[last] / period
+def settle_periods(times, q, period, average=10):
+    """periods after the release until the correction, averaged over a number of periods, stays
+    within SETTLE_BAND of its step from the release to the mean of the last quarter, or within
+    three times the spread of that average over the last quarter where this is wider"""
+    samples = max(1, int(round(average * period / (times[1] - times[0]))))
+    kernel = np.ones(samples) / samples
+    smooth = np.apply_along_axis(lambda column: np.convolve(column, kernel, mode="valid"), 0, q)
+    final = q[q.shape[0] * 3 // 4:].mean(axis=0)
+    spread = smooth[smooth.shape[0] * 2 // 3:].std(axis=0)
+    band = np.maximum(np.maximum(SETTLE_BAND * np.abs(q[0] - final), 3 * spread), 1e-12)
+    outside = np.abs(smooth - final) > band
+
+    # an average is known at the end of its window
+    first_inside = np.where(outside.any(axis=0), outside.shape[0] - np.argmax(outside[::-1], axis=0), 0)
+    ends = times[np.minimum(first_inside + samples - 1, times.size - 1)]
+    return np.where(first_inside > 0, ends, 0.0) / period
 
 
 def release(circuit, beta, offsets_sum, case, start=orbit.RELEASE):
@@ -94,5 +101,6 @@ def release(circuit, beta, offsets_sum, case, start=orbit.RELEASE):
     tail = q[q.shape[0] * 3 // 4:]
     residual = offsets_sum - tail.mean(axis=0) if case != "none" else np.broadcast_to(offsets_sum, (count,)).copy()
     ripple = tail.std(axis=0)
-    settle = settle_periods(times, q, period) if case != "none" else np.zeros(count)
-    return Outcome(orbit.scroll(verdicts), residual, ripple, settle, correction_autozero, verdicts)
+    settle = settle_periods(times, q, period) if case == "servo" else np.zeros(count)
+    servo_residual = tail.mean(axis=0) - correction_autozero
+    return Outcome(orbit.scroll(verdicts), residual, ripple, settle, correction_autozero, servo_residual, verdicts)

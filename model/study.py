@@ -35,6 +35,7 @@ GRID = {
     "a": (-1.35, -1.28, -1.21, -1.15),
     "b": (-0.78, -0.70, -0.62, -0.55),
 }
+REFINE = (0.96, 1.0, 1.04)
 SCREEN_STEPS = np.array([0.02, 0.04, 0.06])
 SCREEN_OFFSETS = np.array([0.01, 0.02])
 FINALISTS = 6
@@ -81,8 +82,14 @@ def gyrator_ratio(swing, limits):
     return max(1.0, RATIO_MARGIN * swing["z"] / limits["g"])
 
 
-def screen(limits):
-    centres = [region.Centre(*values) for values in itertools.product(*GRID.values())]
+def refine(centre):
+    """centres of a local grid around one centre"""
+    return [region.Centre(centre.alpha * f1, centre.beta * f2, centre.a * f3, centre.b * f4)
+            for f1, f2, f3, f4 in itertools.product(REFINE, repeat=4)]
+
+
+def screen(limits, centres=None):
+    centres = centres or [region.Centre(*values) for values in itertools.product(*GRID.values())]
     results = region.scan(centres, steps=SCREEN_STEPS, offsets=SCREEN_OFFSETS)
     kept = [result for result in results if result.scroll and feasible(result.swing, limits)]
     kept.sort(key=lambda result: (-result.smallest, -sum(map(sum, result.edges.values()))))
@@ -161,27 +168,49 @@ def monte_carlo(centre, ratio, figures, values, gain, seed=SEED, count=SAMPLES):
 def outside_effects():
     """Table I at R = 1750 ohm with one effect at a time"""
     table = normalise.normalise(**normalise.TABLE_I)
-    alpha, beta, a, b = (table[key] for key in ("alpha", "beta", "a", "b"))
-    quality_paper = 78.5
-    quality_footnote = 25.0
+    alpha, beta, a, b = (getattr(table, key) for key in ("alpha", "beta", "a", "b"))
+    paper = region.loss(beta, 78.5)
+    footnote = region.loss(beta, 25.0)
     cases = {
         "equations (1) and (2)": {},
-        "inductor Q of 78.5": {"loss": region.loss(beta, quality_paper)},
-        "inductor Q of 25 (13 ohm in series)": {"loss": region.loss(beta, quality_footnote)},
+        "inductor Q of 78.5": {"loss": paper},
+        "inductor Q of 25 (13 ohm in series)": {"loss": footnote},
         "C1 10 % larger (parasitics)": {"alpha": alpha / 1.1},
+        "C1 5 % larger and Q of 78.5": {"alpha": alpha / 1.05, "loss": paper},
         "outer segment clipped at 3 E": {"limit": 3.0},
-        "Q of 78.5 and C1 5 % larger": {"loss": region.loss(beta, quality_paper), "alpha": alpha / 1.05},
+        "soft breakpoint (tanh of OTA A)": {"tanh": True},
+        "output conductances, 2 % of gR on v1": {"go": 0.02},
     }
     results = {}
     for name, change in cases.items():
-        settings = dict(alpha=alpha, beta=beta, a=a, b=b, loss=0.0, limit=None)
+        settings = dict(alpha=alpha, beta=beta, a=a, b=b, loss=0.0, limit=None, tanh=False, go=0.0)
         settings.update(change)
-        limit = settings.pop("limit")
-        times, record = orbit.run_ideal(**settings) if limit is None else run_clipped(limit, **settings)
+        limit, tanh, go = settings.pop("limit"), settings.pop("tanh"), settings.pop("go")
+        if tanh or go:
+            times, record = run_circuit(tanh, go, **settings)
+        elif limit is not None:
+            times, record = run_clipped(limit, **settings)
+        else:
+            times, record = orbit.run_ideal(**settings)
         verdict = orbit.judge(times, record[:, 0])[0]
-        swing = orbit.swings(record)["x"][0]
+        swing = orbit.swings(record[:, :3])["x"][0]
         results[name] = describe(verdict, swing)
     return results
+
+
+def run_circuit(tanh, go, alpha, beta, a, b, loss):
+    circuit = model.ideal_circuit(alpha, beta, a, b)
+    if tanh:
+        circuit.otas["A"] = model.Ota(gm=b - a, knee_pos=1.0, tanh=True)
+    circuit.otas["R1"] = circuit.otas["R1"].replace(go=go)
+    circuit = circuit.replace(loss=loss * circuit.c3)
+    state = np.zeros((4, 1))
+    state[0] = orbit.RELEASE[0]
+    step = orbit.period(beta) / orbit.STEPS_PER_PERIOD
+    with np.errstate(over="ignore", invalid="ignore"):
+        times, record, _ = model.run_phases(circuit, state, step, [(model.OPEN, orbit.PERIODS * orbit.STEPS_PER_PERIOD)],
+                                            orbit.RECORD_EVERY)
+    return times, record
 
 
 def run_clipped(limit, alpha, beta, a, b, loss):
@@ -236,12 +265,26 @@ def main(argv=None):
     parser.add_argument("--output", default=str(OUTPUT), help="folder for results and plots")
     parser.add_argument("--benchmark", action="store_true", help="time the 30-sample Monte Carlo only")
     args = parser.parse_args(argv)
-    figures = flatten(ota_figures.load(args.figures))
+    try:
+        figures = flatten(ota_figures.load(args.figures))
+    except ota_figures.FiguresError as error:
+        print(f"study: {error}", file=sys.stderr)
+        return 2
     output = pathlib.Path(args.output)
     output.mkdir(parents=True, exist_ok=True)
     stamp = {"commit": commit(), "date": time.strftime("%Y-%m-%d"), "cores": os.cpu_count()}
     print(f"study at commit {stamp['commit']} on {stamp['date']}, {stamp['cores']} cores")
     return run(figures, output, stamp, args.benchmark)
+
+
+def bias_target(figures):
+    """figures with OTA A's gm following the degenerated OTAs over the corners, as a tail current
+    proportional to UT over the degeneration's poly resistor gives"""
+    changed = {key: dict(row) for key, row in figures.items()}
+    for corner in CORNERS:
+        drift = figures[("arkos_ota_r", corner)]["gm_us"] / figures[("arkos_ota_r", "tt")]["gm_us"]
+        changed[("arkos_ota_a", corner)]["gm_us"] = figures[("arkos_ota_a", "tt")]["gm_us"] * drift
+    return changed
 
 
 def effective(circuit):
@@ -365,16 +408,16 @@ def hold_check(base, centre, gain, sense):
 
 
 def corner_runs(centre, ratio, figures, values, gain):
-    results = {}
+    circuits, energies = [], []
     for corner in CORNERS:
         circuit, _, energy = corner_circuit(centre, ratio, figures, corner, values)
         # a sense offset of one sigma moves the release point off the equilibrium
-        sense = SENSE_SIGMA_MV / energy
-        outcome = servo.release(with_servo(circuit, centre, gain, sense_offset=sense), centre.beta, 0.0, "autozero")
-        verdict = outcome.verdicts[0]
-        results[corner] = {"E mV": energy, "double scroll": bool(outcome.scroll[0]),
-                           "verdict": describe(verdict, float("nan")).split(", peak")[0]}
-    return results
+        circuits.append(with_servo(circuit, centre, gain, sense_offset=SENSE_SIGMA_MV / energy))
+        energies.append(energy)
+    outcome = servo.release(model.stack(circuits), centre.beta, 0.0, "autozero")
+    return {corner: {"E mV": energy, "double scroll": bool(scroll),
+                     "verdict": describe(verdict, float("nan")).split(", peak")[0]}
+            for corner, energy, scroll, verdict in zip(CORNERS, energies, outcome.scroll, outcome.verdicts)}
 
 
 def basin(centre, ratio, figures, values):
@@ -391,6 +434,45 @@ def basin(centre, ratio, figures, values):
             enumerate(zip(("from the origin", "from -7.5 E"), orbit.judge(times, record[:, 0])))}, (times, record)
 
 
+def servo_sweep(centre, ratio, figures, values, gain, offsets=np.round(np.arange(-0.09, 0.0801, 0.01), 3)):
+    """the slow servo alone, started at each s, as a constant offset of the resistor OTA on v1"""
+    circuit, _, _ = corner_circuit(centre, ratio, figures, "tt", values)
+    circuits = []
+    for offset in offsets:
+        otas = dict(circuit.otas)
+        otas["R1"] = otas["R1"].replace(offset=-offset)
+        circuits.append(with_servo(circuit.replace(otas=otas), centre, gain))
+    stacked = model.stack(circuits)
+    outcome = servo.release(stacked, centre.beta, model.offset_sum(stacked), "servo")
+    return {"s": offsets, "residual": outcome.residual, "double scroll": outcome.scroll,
+            "settle periods": outcome.settle}
+
+
+def time_constants(centre, ratio, figures, values, gain, periods=(25, 50, 100, 200), count=10, seed=SEED):
+    """ripple and residual of the auto-zero and slow servo for longer slow time constants"""
+    circuit, _, energy = corner_circuit(centre, ratio, figures, "tt", values)
+    offsets = sample_offsets(figures, count, seed)
+    otas = {name: ota.replace(offset=offsets[name]) for name, ota in circuit.otas.items()}
+    circuits = []
+    for slow in periods:
+        sampled = with_servo(circuit.replace(otas=otas), centre, gain, sense_offset=offsets["sense"])
+        sampled.servo.integral_slow = sampled.servo.integral_slow * SLOW_PERIODS / slow
+        circuits.append(sampled)
+    stacked = model.stack([item.replace(otas={name: ota.replace(offset=np.asarray(ota.offset)[index])
+                                               for name, ota in item.otas.items()},
+                                        servo=dataclasses.replace(item.servo,
+                                                                  sense_offset=offsets["sense"][index]))
+                           for item in circuits for index in range(count)])
+    outcome = servo.release(stacked, centre.beta, model.offset_sum(stacked), "autozero")
+    table = {}
+    for number, slow in enumerate(periods):
+        part = slice(number * count, (number + 1) * count)
+        table[slow] = {"double scroll": int(outcome.scroll[part].sum()), "samples": count,
+                       "ripple mV": float(np.median(outcome.ripple[part]) * energy),
+                       "residual s rms": float(np.sqrt(np.mean(outcome.residual[part] ** 2)))}
+    return table
+
+
 def summary(outcomes, energy):
     table = {}
     for case, outcome in outcomes.items():
@@ -399,8 +481,9 @@ def summary(outcomes, energy):
             "residual s rms": float(np.sqrt(np.mean(outcome.residual ** 2))),
             "residual s worst": float(np.abs(outcome.residual).max()),
             "ripple mV": float(np.median(outcome.ripple) * energy),
-            "settle periods median": float(np.median(outcome.settle)),
-            "settle periods worst": float(np.max(outcome.settle)),
+            "settle periods median": float(np.median(outcome.settle[outcome.scroll])) if outcome.scroll.any() else None,
+            "settle periods worst": float(np.max(outcome.settle[outcome.scroll])) if outcome.scroll.any() else None,
+            "servo residual worst": float(np.abs(outcome.servo_residual).max()),
         }
     return table
 
@@ -440,7 +523,7 @@ def plots(output, centre, ratio, margins_grid, attractor, offsets_total, outcome
         axes.scatter(index[good] + offset, np.abs(outcome.residual[good]) + 1e-5, marker="o", s=14,
                      label=f"{case}: double scroll {good.sum()} of {good.size}")
         axes.scatter(index[~good] + offset, np.abs(outcome.residual[~good]) + 1e-5, marker="x", s=18,
-                     color="k")
+                     color=axes.collections[-1].get_facecolor()[0])
     axes.set_yscale("log")
     axes.set_xlabel("mismatch sample")
     axes.set_ylabel("|residual s| (x: not double scroll)")
@@ -482,6 +565,11 @@ def run(figures, output, stamp, benchmark_only):
         print("study: no centre of the grid is double scroll within the swing limits", file=sys.stderr)
         return 1
     finalists = choose(kept[:FINALISTS])
+    _, local = screen(limits, refine(finalists[0].centre))
+    results["refine"] = {"centres": len(REFINE) ** 4, "kept": len(local)}
+    finalists = sorted(finalists + choose(local[:FINALISTS]),
+                       key=lambda result: (-result.smallest, -sum(map(sum, result.edges.values()))))
+    print(f"refine: {results['refine']}")
     best = finalists[0]
     centre = best.centre
     results["finalists"] = [{"centre": result.centre, "smallest": result.smallest, "edges": result.edges,
@@ -510,8 +598,12 @@ def run(figures, output, stamp, benchmark_only):
     }
     results["autozero hold"] = hold_check(base, centre, gain, SENSE_SIGMA_MV / energy)
 
-    results["corners"] = corner_runs(centre, ratio, figures, values, gain)
+    target = bias_target(figures)
+    results["corners"] = {"stand-in bias": corner_runs(centre, ratio, figures, values, gain),
+                          "bias target": corner_runs(centre, ratio, target, values, gain)}
     results["basin"], attractor = basin(centre, ratio, figures, values)
+    results["servo sweep"] = servo_sweep(centre, ratio, figures, values, gain)
+    results["slow time constants"] = time_constants(centre, ratio, figures, values, gain)
 
     start = time.perf_counter()
     offsets, total, outcomes, energy = monte_carlo(centre, ratio, figures, values, gain)
@@ -520,7 +612,8 @@ def run(figures, output, stamp, benchmark_only):
     results["offset s sigma"] = float(np.std(total))
     print(f"monte carlo: {results['monte carlo']} in {results['monte carlo seconds']:.1f} s")
 
-    results["budget"] = budget(centre, ratio, best, figures, values, outcomes["autozero"])
+    results["budget"] = {"stand-in bias": budget(centre, ratio, best, figures, values, outcomes["autozero"]),
+                         "bias target": budget(centre, ratio, best, target, values, outcomes["autozero"])}
     sigma_s = max(results["offset s sigma"] * model.breakpoint_mv(figures, "tt") / model.breakpoint_mv(figures, corner)
                   for corner in CORNERS)
     results["targets"] = {
