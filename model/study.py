@@ -544,7 +544,7 @@ def region_grid(centre, count=21, span=0.15):
 
 def run(figures, output, stamp, benchmark_only):
     limits = hot_limits(figures)
-    results = {"run": stamp, "limits": limits}
+    results = {"generated": "by model/study.py (make study), edits are overwritten", "run": stamp, "limits": limits}
     clock = time.perf_counter()
 
     if benchmark_only:
