@@ -62,7 +62,8 @@ Findings
      - ``gyrator.loop_phase_mrad`` as a row at every corner, and a Q row over 30 mismatch samples at ``tt``.
      - open, stage 3
    * - R5. DC offsets were left out of the double-scroll budget.
-     - Every offset reduces to s = dG - (1 + b) dA + b dB + dR1 in units of E. The classic set left the double
+     - Every offset reduces to s = dG - (1 + b) dA + b dB - dR1 in units of E (signs as in Oscillator, section
+       Offset cancellation). The classic set left the double
        scroll for s of 0.1 to 0.15, while the planned offset targets gave s = 0.53 at 3 sigma. Alpha times 1.10
        with beta times 0.90 failed at s = 0.
      - serious
@@ -70,7 +71,9 @@ Findings
        it finds.
      - The study's report, and a row that needs ``orbit.double_scroll`` = 1 in each of 30 mismatch samples at
        ``tt``.
-     - open, stages 2 and 4
+     - The study scans s and the joint directions and derives the offset targets (``make study`` at f8b5538,
+       Study, sections Design centre and Targets). The offsets of B, R and G miss those targets and are
+       listed. Open for the orbit row, stage 4.
    * - R6. The floating resistor's output conductances were left out of the mapping.
      - Each resistor OTA loads v1 or v2 with its output conductance, which shifts a and b by h = R go. With
        h = 0.04 the classic set fell to a single scroll.
@@ -110,7 +113,9 @@ Findings
      - serious
      - The study calls the sign-off classifier itself, from the reset release point.
      - The classifier tests and the study's report.
-     - open, stage 2
+     - covered: ``model/study.py`` judges every run with ``model/classify.py`` from the release point, and
+       the classic set is periodic there. One classifier case fails and is listed (Study, section Orbit
+       classifier).
    * - R11. The MIM allocation was too small.
      - 103 pF in 0.5 pF units with a dummy ring measures about 89,000 um2 (74,000 um2 with a shared bottom
        plate) against the 60,000 um2 planned, and the vgnd bypass had no allocation.
@@ -178,7 +183,7 @@ Each case was run here at the shortest level that shows it.
      - The classifier counts complete visits only, needs the last 20 visits aperiodic and side changes
        to the end of the run, and has a test that changes from double scroll to the outer cycle midway.
      - The classifier tests (stage 2).
-     - not built yet, listed as ``design:unbuilt:classifier``
+     - covered: ``tests/test_classify.py`` has both cases and passes them
    * - 4
      - The nres and gyrator rows are closed with ideal bias and a chosen vgnd, while the chip has the
        bias cell's currents (0.61 to 1.64 times typical) and the replica's vgnd.
@@ -296,7 +301,9 @@ S5 come from the cells, S6 to S8 from the change.
        follow from the servo's range and the state swings.
      - The design-centre study's Monte Carlo with and without cancellation, the ``servo`` testbench, and the
        row that needs ``orbit.double_scroll`` = 1 in each of 30 mismatch samples at ``tt``.
-     - open, stages 2, 3 and 4
+     - covered in the model by ``make study`` at f8b5538 (Study, section Offset cancellation: 4, 8 and 30
+       of 30 samples double scroll without cancellation, with the slow servo alone, and with the auto-zero
+       and servo). Open for the circuit, stages 3 and 4.
    * - S2. The gyrator OTAs set the inductor's loss themselves.
      - With 1/Q about 4.2/A - phi, the gains of OTA G (167 at ``ss_cold``, about 700 at the hot corners) and
        12 mrad to 18 mrad of loop lag make the port active at ``tt`` and at both hot corners without the loss
@@ -321,7 +328,9 @@ S5 come from the cells, S6 to S8 from the change.
      - C1 is drawn smaller by the measured total, and the ``nres`` testbench reports the total capacitance on
        v1.
      - That figure of the ``nres`` testbench, and the model agreement study.
-     - open, stage 2 (``nres``) and stage 5 (agreement)
+     - The study draws C1, C2 and C3 smaller by the capacitances measured on the OTA cells (commit a4f9e65),
+       0.86 pF on v1 with the load (Study, section Targets). Open for the ``nres`` figure, stage 2, and
+       the agreement, stage 5.
    * - S5. The PMOS fold sets the output conductance at the cold corners.
      - The source margin that follows absolute temperature leaves the PMOS sources 0.11 V at ``ss_cold``, so
        the PMOS side gives about 23 Mohm against 213 Mohm for the NMOS side. The slope shift then changes over
@@ -339,7 +348,9 @@ S5 come from the cells, S6 to S8 from the change.
      - A proportional-integral fast mode, with a proportional conductance above gA + gB from the same sense
        path, and an auto-zero phase of at least 25 tank periods.
      - The fast-mode settling row of the ``servo`` testbench, and the ``startup`` testbench.
-     - open, stages 3 and 4
+     - shown in the model by ``make study`` at f8b5538 and ``tests/test_model.py``: a pole at +5.87 per
+       period with the integrator alone, -0.33 with the proportional-integral mode, and v1 held within
+       0.042 E over the auto-zero. Open for the circuit, stages 3 and 4.
    * - S7. The sense OTA's offset alone can push a sample past the escape edge.
      - The residual after the auto-zero is the sense offset times the magnitude of 1 + a, which is 0.53 for
        Table I scaled. At -40 C (E about 45 mV) a sense offset of 27 mV at 3 sigma gives s = 0.32, past the
@@ -348,7 +359,8 @@ S5 come from the cells, S6 to S8 from the change.
      - At most 6.6 mV at 3 sigma for the sense OTA, or an auto-zero of it in the first reset phase. The sense
        offset enters the study's Monte Carlo.
      - An offset row of the ``servo`` testbench over 30 samples at every corner.
-     - open, stage 3
+     - in the model's Monte Carlo at 2.2 mV sigma by ``make study`` at f8b5538, which sets a target of
+       3.0 mV at 3 sigma for the centre (Study, section Targets). Open for the ``servo`` row, stage 3.
    * - S8. A slow servo of 500 periods cannot be measured in a 400-period orbit testbench.
      - At 500 periods 45 % of the release error remains at the end of the run, and running five time
        constants makes the 35 orbit runs six times longer than the sign-off time allows on two cores.
@@ -357,11 +369,15 @@ S5 come from the cells, S6 to S8 from the change.
        ``servo`` testbench. ``servo_residual`` is the mean correction over the last quarter of the run
        against the auto-zero value, in units of E.
      - The ``orbit`` testbench and its ``servo_residual`` figure.
-     - open, stage 4
+     - the study keeps 50 periods and shows 25 to 200 periods in the model (``make study`` at f8b5538).
+       Open for the ``orbit`` testbench, stage 4.
 
 The review's own probes found three points sound. The auto-zero's correction equals minus the sum of the offset
 currents on v1, including the current that the offset of OTA C drives through R. A servo of about 50 scroll
 periods, started anywhere from s = -0.09 to 0.08, returned to within 0.017 and did not lock onto the periodic
 gap near 0.08. The mis-sized fault (one of the three input units of one half of OTA A removed) moves the
 asymmetry by about 27 mV at 27 C and 21 mV at -40 C while the offset stays below E, so it still fails its row.
-This project has run none of these three yet.
+The study ran the first two in the model at its own centre (``make study`` at f8b5538). The auto-zero's
+correction matched the offsets with the residual that the sense offset leaves, and the slow servo started from
+s = -0.09 to 0.08 kept the double scroll and left s within 0.017 (Study, section Offset cancellation). The
+third waits for ``arkos_nres`` (stage 2).

@@ -185,18 +185,20 @@ and (2) take the normalised form with four parameters.
 
 The Table I column is a hand calculation from the paper's Table I (C1 150 pF,
 C2 2000 pF, L 0.33 mH, R 1750 ohm, inner slope -0.78 mA/V, outer slope
--0.41 mA/V). The code that derives these values from Table I and tests them
-against this calculation comes with stage 2. In an ideal three-segment
+-0.41 mA/V). ``python3 model/normalise.py`` derives these values from Table I
+and prints them, and ``tests/test_normalise.py`` holds them to this
+calculation. From L and C2 the same script gives the paper's tank resonance as
+195.9 kHz, where the paper quotes about 160 kHz. In an ideal three-segment
 integration made for the design plan, Table I as printed diverged from the
 inner region, while R from 1875 ohm to 2075 ohm kept the orbit changing sides
 (a looser rule than the classifier's). The figures below for Table I are taken
 with R scaled by 1.12.
 
-The design centre is chosen by the design-centre study (stage 2), which uses
-the orbit classifier of the sign-off testbenches, starts from the reset release
-point and models the clipping and output conductances of the OTAs. Until then
-the oscillator is sized for these starting values, which agree with the
-classic set.
+The design centre is chosen by the design-centre study (chapter Study), which
+uses the orbit classifier of the sign-off testbenches, starts from the reset
+release point and models the clipping and output conductances of the OTAs.
+The starting values below were the design plan's before the study and agree
+with the classic set. The study's centre and targets replace them.
 
 .. table:: Starting values
 
@@ -222,10 +224,15 @@ Offset cancellation
 Every constant offset of the loop reduces to one term s, in units of E, added
 to the first normalised equation:
 
-   s = dG - (1 + b) dA + b dB + dR1
+   s = dG - (1 + b) dA + b dB - dR1
 
 where dG is the input offset of gyrator OTA C, dA that of OTA A, dB that of
-OTA B and dR1 that of the resistor OTA that drives v1. The offsets measured on
+OTA B and dR1 that of the resistor OTA that drives v1. Each offset is taken as
+the testbenches measure it, the differential input at zero output current. The
+resistor OTA that drives v1 has its non-inverting input on v2, so its offset
+enters with a minus sign. The offsets of OTA D and of the resistor OTA on v2
+only shift z and drop out. ``tests/test_model.py`` checks this formula against
+a direct simulation with each of the six offsets applied alone. The offsets measured on
 the built cells (18.4 mV for B, 15.3 mV for R and 9.0 mV for G at one sigma,
 from the sign-off runs at commits 98f4210 and 2e3f230, Transconductors, section Measured
 figures) give s a sigma of about 0.36, while the double scroll tolerates well
@@ -305,8 +312,9 @@ detector gain, about 0.003 for 6 mV of offset.
 Apart from the measured OTA offsets, every figure in this section is an
 estimate from probes made for the design plan and its review (integrations of
 the normalised equations, a behavioural loop and hand calculations). None is a
-run of this project. The design-centre study (stage 2) repeats them over its
-Monte Carlo, and the ``servo`` testbench (stage 3) measures the servo.
+run of this project. The design-centre study repeats them in the project's
+model and gives its own figures (chapter Study), and the ``servo`` testbench
+(stage 3) will measure the servo.
 
 Specification
 -------------
@@ -380,11 +388,11 @@ Build stages
    mirror, resistor, guard ring), the four OTA variants at their starting
    sizes, the guard-ring deck with its two faults, CI, and sign-off of these
    cells.
-2. The normalisation from Table I in code, the orbit classifier, and the
-   design-centre study in numpy with bounded OTAs, the measured offsets, the
-   reset phases and the servo. Then ``arkos_nres`` with its testbench, the
-   asymmetry row at 30 samples and the fault with one input unit of OTA A
-   removed.
+2. Built in part. The normalisation from Table I in code, the orbit
+   classifier, and the design-centre study in numpy with bounded OTAs, the
+   measured offsets, the reset phases and the servo (chapter Study). Then
+   ``arkos_nres`` with its testbench, the asymmetry row at 30 samples and the
+   fault with one input unit of OTA A removed, which are not built yet.
 3. The ``arkos::mimarray`` primitive, ``arkos_res`` as a two-port,
    ``arkos_gyrator`` with its testbench, the Q and ratio rows, and
    ``arkos_servo`` with its testbench.

@@ -274,7 +274,8 @@ def test_operating_point_garbled_current(project):
 
 # the benches in plain ngspice, after make has built the netlists and decks;
 # the half-slope points may be noted as not measured instead
-FIGURES = {"idd_ua", "vgnd_v", "gm_us", "offset_mv", "range_pos_mv", "range_neg_mv", "range_mv", "gain", "phase_mrad"}
+FIGURES = {"idd_ua", "vgnd_v", "gm_us", "offset_mv", "range_pos_mv", "range_neg_mv", "range_mv", "gain", "phase_mrad",
+           "cin_ff", "cout_ff", "gout_ns"}
 NOTED = {"e_pos_mv", "e_neg_mv"}
 
 

@@ -2,7 +2,7 @@
 
 ARKOS is a chaotic Chua oscillator for the SKY130 process at 1.2 V, meant to be placed many times on one die for chaos-synchronisation studies. Its layout is drawn from a Magic Tcl library of parameterised primitives (common-centroid differential pair, ratioed mirror, resistor chain, guard ring), and every element of the oscillator is an OTA or a MIM capacitor. The MIM capacitor array primitive comes with stage 3.
 
-Stage 1 holds the four OTA cells.
+Stage 1 holds the four OTA cells. Stage 2 has begun with the model of the oscillator and the design-centre study in `model/`.
 
 | Cell | Role |
 |---|---|
@@ -17,6 +17,7 @@ The design notes are in `doc/`.
 |---|---|---|
 | Oscillator | `doc/oscillator.rst` | the circuit, its cells and ports, the mapping to the paper's equations, the breakpoint E, the normalised parameters, offset cancellation, the specification and the build stages |
 | Transconductors | `doc/ota.rst` | the OTA circuit, sizes, testbench bias and figures, and the measured figures of the four cells |
+| Study | `doc/study.rst` | the normalised model with bounded OTAs, the design centre, the offset cancellation in the model, the error budget and the targets of the later blocks |
 | Design review | `doc/design_review.rst` | the review findings with their fixes and the tests or runs that cover them |
 
 ## Use
@@ -38,6 +39,7 @@ Other targets:
 | `make antenna` | Magic's antenna check on every layout |
 | `make sim BENCH=ota_b CORNER=tt` | one bench deck in plain ngspice at one corner, without sign-off |
 | `make simdeck BENCH=ota_b CORNER=tt` | writes the deck that `make sim` runs (`build/sim/BENCH_CORNER/deck.spice`) and stops |
+| `make study` | the design-centre study (`model/study.py`), outside CI, about 10 minutes on one core: writes `doc/study/results.json` and the plots |
 | `make clean` | removes `build/` |
 
 A layout is built by running `cells/NAME/layout.tcl` in Magic in batch mode from the repository root. Each OTA cell script calls the shared driver `scripts/ota_layout.tcl` with its folder, which reads `sizes.tcl` and writes `build/layout/NAME.gds`. Netlists and bench decks are written by `scripts/netlist.sh` through xschem. Each output has its own file, so `make -j` is safe.
@@ -89,6 +91,19 @@ Three scripts in `benches/` characterise the OTAs beyond the sign-off rows. None
 
 Each script exits 0 when its checks hold, 1 when a check fails, and 2 when it cannot run (a missing or garbled figure, file or library section). `make sim` prints every figure and every `not measured:` line of the testbench, and fails when ngspice reports an error, so a figure that a row judges and that cannot be measured fails it (Transconductors, section Figures).
 
+## Model
+
+The numpy model of the oscillator is in `model/`. It needs the Python packages of `requirements.txt` (numpy, scipy and matplotlib besides pytest and klayout), which `.ci/run` installs into `.venv`.
+
+| Command | Output |
+|---|---|
+| `python3 model/normalise.py` | alpha, beta, a and b from the paper's Table I; with `--centre ALPHA BETA A B` and the circuit options, the circuit values of a centre |
+| `python3 model/classify.py TRACE.csv --breakpoint E` | the double-scroll verdict of an orbit with the counts behind it; TRACE.csv holds time and v1 - vgnd with one header line, E is in the unit of the second column |
+| `python3 model/ota_figures.py` | `model/ota_figures.csv` from the sign-off run in `build/signoff/arkos`, the OTA figures that the study reads |
+| `python3 model/study.py` | the study that `make study` runs |
+
+`classify.py` exits 0 with either verdict, and with its own status for each kind of bad input (listed by `--help`): a missing file, no samples, a row without two columns, a value that is not a number or not finite, time not strictly increasing, fewer than 200 samples, or a breakpoint that is not positive.
+
 ## Repository
 
 | Folder | Contents |
@@ -97,7 +112,8 @@ Each script exits 0 when its checks hold, 1 when a check fails, and 2 when it ca
 | `cells/NAME/` | schematic, symbol, sizes and layout script of each cell |
 | `benches/` | xschem testbenches (generated from the sizes by `scripts/bench.tcl`) and characterisation scripts |
 | `rules/` | the project's guard-ring deck (KLayout Python) and antenna check (Magic Tcl) |
+| `model/` | normalisation, orbit classifier, normalised and circuit models, design-centre study, OTA figures of a sign-off run |
 | `signoff/` | `arkos.toml`, the locked `arkos.limits.toml`, `pending` |
 | `scripts/` | netlisting, schematic generation and the OTA layout driver |
 | `tests/` | tcltest and pytest suites, `cases/` (own inputs), `faults/` (patches) |
-| `doc/` | design notes and the design review |
+| `doc/` | design notes, the design review, and the study with its generated results and plots in `doc/study/` |
