@@ -422,7 +422,8 @@ and writes ``doc/study/results.json`` and the three plots. It is not run in CI.
 The 30-sample Monte Carlo with its three cases took 66.6 s of the 461 s at
 commit f8b5538 on a machine with 8 cores, of which the model uses one, while
 the pytest suite ran beside it.
-``python3 model/study.py --benchmark`` times that Monte Carlo alone.
+``python3 model/study.py --benchmark`` times that Monte Carlo alone, at the
+centre and detector gain of ``doc/study/results.json``.
 
 The model has no supply rails and no OTA poles, and its OTA ranges come from
 the OTA testbenches, whose output follows the input. Its figures stand until

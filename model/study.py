@@ -542,20 +542,32 @@ def region_grid(centre, count=21, span=0.15):
     return a_values, b_values, orbit.scroll(verdicts).reshape(grid_a.shape).astype(float)
 
 
+def benchmark(figures, output, stamp):
+    """the 30-sample Monte Carlo alone, at the centre and detector gain of the last study"""
+    path = output / "results.json"
+    try:
+        last = json.loads(path.read_text())
+        centre = region.Centre(**last["centre"]["centre"])
+        ratio, gain = last["centre"]["ratio"], last["detector gain"]
+    except (OSError, ValueError, KeyError, TypeError) as error:
+        print(f"study: the benchmark needs the results of a study in {path}: {error}", file=sys.stderr)
+        return 2
+    values = circuit_values(centre, ratio, figures)
+    start = time.perf_counter()
+    _, _, outcomes, _ = monte_carlo(centre, ratio, figures, values, gain)
+    counts = ", ".join(f"{case} {int(outcome.scroll.sum())}" for case, outcome in outcomes.items())
+    print(f"benchmark: Monte Carlo of {SAMPLES} samples in three cases ({counts} double scroll), "
+          f"{time.perf_counter() - start:.1f} s on a machine with {stamp['cores']} cores")
+    return 0
+
+
 def run(figures, output, stamp, benchmark_only):
     limits = hot_limits(figures)
     results = {"generated": "by model/study.py (make study), edits are overwritten", "run": stamp, "limits": limits}
     clock = time.perf_counter()
 
     if benchmark_only:
-        centre = REFERENCES["classic set"]
-        ratio = 1.5
-        values = circuit_values(centre, ratio, figures)
-        start = time.perf_counter()
-        monte_carlo(centre, ratio, figures, values, gain=40.0)
-        print(f"benchmark: Monte Carlo of {SAMPLES} samples, three cases, "
-              f"{time.perf_counter() - start:.1f} s on {stamp['cores']} cores")
-        return 0
+        return benchmark(figures, output, stamp)
 
     _, kept = screen(limits)
     results["screen"] = {"centres": int(np.prod([len(values) for values in GRID.values()])), "kept": len(kept),

@@ -159,3 +159,42 @@ def test_garbled_figures_fail(tmp_path):
     result = run_study("--figures", str(garbled), "--output", str(tmp_path))
     assert result.returncode == 2
     assert not (tmp_path / "results.json").exists()
+
+
+def test_servo_targets_hand(figures):
+    values = study.circuit_values(CENTRE, 2.0, figures)
+    gain, sigma_s, window = 12.0, 0.3, 0.06
+    targets = study.servo_targets(CENTRE, values, figures, gain, sigma_s, window)
+    energy = model.breakpoint_mv(figures, "tt") * 1e-3
+    cold = min(model.breakpoint_mv(figures, corner) for corner in study.CORNERS) * 1e-3
+    correction = 4 * sigma_s * energy * values["gR"]
+    assert targets["correction range uA"] == pytest.approx(correction * 1e6)
+    assert targets["correction transconductance uA/V"] == pytest.approx(correction / study.CS_SWING_V * 1e6)
+    assert targets["proportional conductance uA/V"] == pytest.approx(study.PROPORTIONAL * values["gR"] * 1e6)
+    assert targets["sense offset 3 sigma mV"] == pytest.approx(window / 3 / abs(1 + CENTRE.a) * cold * 1e3)
+
+    # slow loop: d(vCs)/dt = gs E detector / Cs and q = gcorr vCs R / E, so the loop gain per R C2 is
+    # gcorr gs R^2 C2 / Cs times the detector gain, which must give the slow time constant
+    gs = targets["sense transconductance, slow mode nA/V"] * 1e-9
+    gcorr = targets["correction transconductance uA/V"] * 1e-6
+    rate = gcorr * gs * values["R"] ** 2 * values["C2"] / (study.CS_PF * 1e-12) * gain
+    assert 1 / rate / orbit_period(CENTRE.beta) == pytest.approx(study.SLOW_PERIODS)
+    assert targets["leakage limit pA"] == pytest.approx(window / 3 * energy * gs * gain * 1e12)
+
+
+def orbit_period(beta):
+    return 2 * np.pi / np.sqrt(beta)
+
+
+def test_area_left_hand():
+    values = {"C1": 4e-12, "C2": 60e-12, "C3": 20e-12}
+    area = study.area_left(values)
+    assert area["capacitors pF"] == pytest.approx(84.0)
+    assert area["array um2"] == pytest.approx(84.0 * 864)
+    assert area["left for Cs um2"] == pytest.approx(120000 - 84.0 * 864 - 30000)
+
+
+def test_benchmark_needs_a_study(tmp_path):
+    result = run_study("--benchmark", "--output", str(tmp_path))
+    assert result.returncode == 2
+    assert "results of a study" in result.stderr
