@@ -304,6 +304,8 @@ def share(deviation, edges, name):
     """deviation along one parameter as a fraction of the distance to the edge on its side"""
     minus, plus = edges[name]
     room = plus if deviation > 0 else minus
+    if deviation == 0:
+        return 0.0
     return float("inf") if room == 0 else abs(deviation) / room
 
 
@@ -349,7 +351,7 @@ def ota_targets(centre, ratio, swing, limits, figures, smallest):
         swing_mv = {"A": None, "B": swing["x"], "R": swing["x-y"], "G": max(swing["y"], swing["z"] / ratio)}[name]
         output[name] = {
             "range_mv": None if swing_mv is None else swing_mv * energy_hot,
-            "offset_3sigma_mv": None if name == "A" else max(room[name], 0.0) / 1,
+            "offset_3sigma_mv": None if name == "A" else max(room[name], 0.0),
             "gain": conductance_v1 / (abs(centre.a) * smallest / 6) if smallest else float("inf"),
         }
     return output

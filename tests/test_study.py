@@ -138,6 +138,7 @@ def test_share_uses_the_side_of_the_deviation(deviation, expected):
 
 def test_share_with_no_room():
     assert study.share(0.01, {"a": (0.04, 0.0)}, "a") == float("inf")
+    assert study.share(0.0, {"a": (0.0, 0.0)}, "a") == 0.0
 
 
 # command line
