@@ -10,6 +10,7 @@ Stage 1 holds the four OTA cells. Stage 2 has begun with the model of the oscill
 | `arkos_ota_b` | degenerated native pair, outer segment of the negative resistor |
 | `arkos_ota_r` | one half of the floating resistor |
 | `arkos_ota_g` | gyrator transconductor |
+| `arkos_nres` | Chua diode, OTA A and OTA B in positive feedback on v1 |
 
 The design notes are in `doc/`.
 
@@ -17,6 +18,7 @@ The design notes are in `doc/`.
 |---|---|---|
 | Oscillator | `doc/oscillator.rst` | the circuit, its cells and ports, the mapping to the paper's equations, the breakpoint E, the normalised parameters, offset cancellation, the specification and the build stages |
 | Transconductors | `doc/ota.rst` | the OTA circuit, sizes, testbench bias and figures, and the measured figures of the four cells |
+| Negative resistor | `doc/nres.rst` | the Chua diode cell `arkos_nres`, its ports, netlist and layout |
 | Study | `doc/study.rst` | the normalised model with bounded OTAs, the design centre, the offset cancellation in the model, the error budget and the targets of the later blocks |
 | Design review | `doc/design_review.rst` | the review findings with their fixes and the tests or runs that cover them |
 
