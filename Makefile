@@ -73,6 +73,11 @@ build/netlist/%.spice: cells/%/$$*.sch $(SCHEMATICS) $(NETLISTER) | build/netlis
 benches/ota_%.sch: cells/arkos_ota_%/sizes.tcl cells/arkos_ota_$$*/arkos_ota_$$*.sym scripts/bench.tcl scripts/common.tcl
 	@$(call stage,bench schematic ota_$*,$(TCLSH) scripts/bench.tcl ota_$* < /dev/null)
 
+# the nres bench feeds OTA A and B inside arkos_nres as the OTA benches do
+benches/nres.sch: cells/arkos_ota_a/sizes.tcl cells/arkos_ota_b/sizes.tcl cells/arkos_nres/arkos_nres.sym \
+  scripts/nres_bench.tcl scripts/bench.tcl scripts/common.tcl
+	@$(call stage,bench schematic nres,$(TCLSH) scripts/nres_bench.tcl nres < /dev/null)
+
 build/benches/%.spice: benches/%.sch $(SCHEMATICS) $(NETLISTER) | build/benches
 	@rm -f $@
 	@$(call stage,bench $*,$(call BENCH_NETLIST,$*) < /dev/null)

@@ -16,6 +16,18 @@ UNMEASURED = (re.compile(rf"^\s*not measured:\s*({NAME})\s*(?:,\s*(.*?))?\s*$"),
               re.compile(rf"^\s*error:\s*({NAME})\s+not measured\b[\s,]*(.*?)\s*$"))
 GM_BAND = (0.9, 1.1)
 SIGMA_BAND = (0.67, 1.5)
+SLOPE_BAND = (0.85, 1.15)
+BREAKPOINT_BAND = (0.85, 1.15)
+
+
+def settled_tanh(passes=20):
+    """x = E / s of a tanh s tanh(v / s) as the nres bench settles it: the slope at x is the
+    mean of the slopes at 0 and at 2.5 x. Returns x and the slope at 2.5 x over the slope at 0."""
+    x = math.acosh(math.sqrt(2))
+    for _ in range(passes):
+        tail = 1 / math.cosh(2.5 * x) ** 2
+        x = math.acosh(math.sqrt(2 / (1 + tail)))
+    return x, 1 / math.cosh(2.5 * x) ** 2
 
 
 class CheckError(Exception):
@@ -232,7 +244,9 @@ def seeded(text, seed):
     return text.replace(".control", f".option seed={seed}\n.control", 1)
 
 
-def check_sigma(work, samples, jobs):
+def ota_a_pelgrom(work):
+    """Pelgrom estimates of the offset sigma of arkos_ota_a at tt in V, whole and of the input pair
+    alone, and its bench deck."""
     groups = parse_sizes(ROOT / "cells" / "arkos_ota_a" / "sizes.tcl")
     coefficients = mismatch_coefficients(Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.tech" / "combined")
     deck = simdeck("ota_a", "tt")
@@ -245,24 +259,70 @@ def check_sigma(work, samples, jobs):
             raise CheckError(f"no mismatch coefficient for {group['device']}")
         contributions.append((group_sum(values, prefix, group, "gm"), coefficients[group["device"]],
                               group["w"], group["l"], group["units"]))
-    estimate = pelgrom_sigma(contributions, gm)
+    return pelgrom_sigma(contributions, gm), pelgrom_sigma(contributions[:2], gm), deck
 
+
+def sample_statistics(deck, figure, samples, jobs, folder):
+    """Mean and sigma of a figure over mismatch samples at tt with the seeds 1 to samples."""
     text = mismatch_deck(deck.read_text())
 
     def sample(seed):
-        return need(ngspice(seeded(text, seed), work / f"sigma_{seed}"), "offset_mv")
+        return need(ngspice(seeded(text, seed), folder / f"sample_{seed}"), figure)
 
     with ThreadPoolExecutor(jobs) as pool:
-        offsets = list(pool.map(sample, range(1, samples + 1)))
-    mean = sum(offsets) / len(offsets)
-    sigma = math.sqrt(sum((value - mean) ** 2 for value in offsets) / (len(offsets) - 1)) * 1e-3
-    print(f"arkos_ota_a at tt: {samples} samples, offset mean {mean:.3f} mV, sigma {sigma * 1e3:.3f} mV")
-    return judge("offset sigma of arkos_ota_a", sigma, estimate, SIGMA_BAND)
+        values = list(pool.map(sample, range(1, samples + 1)))
+    mean = sum(values) / len(values)
+    return mean, math.sqrt(sum((value - mean) ** 2 for value in values) / (len(values) - 1))
+
+
+def check_sigma(work, samples, jobs):
+    estimate, _, deck = ota_a_pelgrom(work)
+    mean, sigma = sample_statistics(deck, "offset_mv", samples, jobs, work / "sigma")
+    print(f"arkos_ota_a at tt: {samples} samples, offset mean {mean:.3f} mV, sigma {sigma:.3f} mV")
+    return judge("offset sigma of arkos_ota_a", sigma * 1e-3, estimate, SIGMA_BAND)
+
+
+def hand_nres(gm_a, gain_a, e_a, gm_b, gain_b):
+    """Inner and outer slope in uA/V and E+ in mV of the Chua diode, with OTA A a tanh and OTA B linear."""
+    if min(gm_a, gm_b, e_a) <= 0 or min(gain_a, gain_b) <= 1:
+        raise CheckError(f"hand slopes need gm > 0, gain > 1 and E > 0 (got gm {gm_a}, {gm_b}, gain {gain_a}, {gain_b}, E {e_a})")
+    # each output conductance loads v1, which is also the input
+    loss = gm_a / gain_a + gm_b / gain_b
+    x, tail = settled_tanh()
+    inner = -(gm_a + gm_b) + loss
+    outer = -(gm_b + tail * gm_a) + loss
+    # e_a is the half-slope point of OTA A, x = acosh(sqrt(2)) in units of its tanh
+    return inner, outer, e_a * x / math.acosh(math.sqrt(2))
+
+
+def check_nres(work, samples, jobs):
+    ota_a = bench_figures("ota_a", "tt", work / "nres_ota_a")
+    ota_b = bench_figures("ota_b", "tt", work / "nres_ota_b")
+    nres = bench_figures("nres", "tt", work / "nres_bench")
+    inner, outer, crossing = hand_nres(need(ota_a, "gm_us"), need(ota_a, "gain"), need(ota_a, "e_pos_mv"),
+                                         need(ota_b, "gm_us"), need(ota_b, "gain"))
+    measured = {name: need(nres, name) for name in ("slope_inner", "slope_outer", "e_pos_mv")}
+    print(f"arkos_nres at tt: OTA A gm {need(ota_a, 'gm_us'):.3f} uA/V, gain {need(ota_a, 'gain'):.1f}, "
+          f"E {need(ota_a, 'e_pos_mv'):.1f} mV; OTA B gm {need(ota_b, 'gm_us'):.3f} uA/V, gain {need(ota_b, 'gain'):.1f}")
+    results = [judge("inner slope of arkos_nres", measured["slope_inner"], inner, SLOPE_BAND),
+               judge("outer slope of arkos_nres", measured["slope_outer"], outer, SLOPE_BAND),
+               judge("E+ of arkos_nres", measured["e_pos_mv"], crossing, BREAKPOINT_BAND)]
+
+    # a threshold offset of OTA A's pair moves both breakpoints, so the asymmetry carries it twice.
+    # The sources and the mirror add a constant current to v1, which shifts OTA A's offset but
+    # not the slope curve, so their share of the offset is left out.
+    whole, pair, _ = ota_a_pelgrom(work)
+    mean, sigma = sample_statistics(simdeck("nres", "tt"), "asym_mv", samples, jobs, work / "nres_asym")
+    print(f"arkos_nres at tt: {samples} samples, asymmetry mean {mean:.3f} mV, sigma {sigma:.3f} mV; "
+          f"offset sigma of OTA A (Pelgrom) {whole * 1e3:.3f} mV, of its pair alone {pair * 1e3:.3f} mV")
+    results.append(judge("asymmetry sigma of arkos_nres against twice the pair's offset", sigma * 1e-3, 2 * pair,
+                         SIGMA_BAND))
+    return all(results)
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser()
-    parser.add_argument("check", choices=["gm", "sigma", "all"])
+    parser.add_argument("check", choices=["gm", "sigma", "nres", "all"])
     parser.add_argument("--samples", type=int, default=30)
     parser.add_argument("--jobs", type=int, default=2)
     args = parser.parse_args(argv)
@@ -275,6 +335,8 @@ def main(argv=None):
             results.append(check_gm(work))
         if args.check in ("sigma", "all"):
             results.append(check_sigma(work, args.samples, args.jobs))
+        if args.check in ("nres", "all"):
+            results.append(check_nres(work, args.samples, args.jobs))
     except (CheckError, ValueError, ArithmeticError, subprocess.TimeoutExpired, OSError) as error:
         # any input that cannot be read or used means the check cannot run, which is not a disagreement
         print(f"crosscheck: {error}")

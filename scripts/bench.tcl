@@ -398,4 +398,7 @@ proc target {bench} {
     file join $::root benches $bench.sch
 }
 
-generate_files $argv $benches
+# other generators source this file for its procs and run their own names
+if {[file normalize [info script]] eq [file normalize $argv0]} {
+    generate_files $argv $benches
+}
