@@ -1,6 +1,8 @@
 import math
+import os
 import re
 import shutil
+import subprocess
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 
@@ -379,3 +381,18 @@ def test_generate_refuses_bad_sizes(tmp_path):
     result = generate(project)
     assert result.returncode == 1
     assert "cells/arkos_ota_b/sizes.tcl: missing bias key fold" in result.stderr
+
+
+# the bench in plain ngspice on the cell, after make has built the netlists and decks
+@pytest.mark.built
+@pytest.mark.xfail(not (ROOT / "cells" / CELL / f"{CELL}.sym").is_file(), strict=True,
+                   reason="cells/arkos_nres/arkos_nres.sym is not drawn yet")
+def test_bench_sim(tmp_path):
+    environment = {name: value for name, value in os.environ.items() if name not in ("MAKEFLAGS", "MAKELEVEL", "MFLAGS")}
+    result = subprocess.run(["make", "-s", "--no-print-directory", "sim", f"BENCH={BENCH}", "CORNER=tt",
+                             f"SIM_DIR={tmp_path}"], cwd=ROOT, env=environment, capture_output=True, text=True,
+                            timeout=600, stdin=subprocess.DEVNULL)
+    assert result.returncode == 0, result.stdout + result.stderr
+    figures = dict(re.findall(r"^(\w+) = (\S+)$", (tmp_path / "figures.txt").read_text(), re.M))
+    assert {"idd_ua", "vgnd_v", "slope_inner", "slope_outer", "e_pos_mv", "e_neg_mv", "asym_mv", "c_v1_ff"} <= set(figures)
+    assert float(figures["slope_inner"]) < float(figures["slope_outer"]) < 0
