@@ -19,8 +19,13 @@ CROSSINGS = {
 RESCAP = {"nom": "typical", "low": "low", "high": "high"}
 LIBRARY = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined/sky130.lib.spice"
 COLUMNS = ["gm_us", "range_mv", "gain", "idd_ua", "offset_mv", "e_pos_mv", "vgnd_v", "phase_mrad"]
-# the half-slope point may lie beyond the input ramp
+NRES_COLUMNS = ["slope_inner", "slope_outer", "e_pos_mv", "e_neg_mv", "asym_mv", "c_v1_ff", "idd_ua"]
+# the half-slope point of an OTA may lie beyond the input ramp
 MAY_BE_UNMEASURED = {"e_pos_mv"}
+
+
+def bench_columns(bench):
+    return (NRES_COLUMNS, set()) if bench == "nres" else (COLUMNS, MAY_BE_UNMEASURED)
 
 
 def header(library, crossing):
@@ -58,18 +63,19 @@ def run(bench, name, text, work):
     return bench, name, output, failed
 
 
-def cells(output, failed):
+def cells(output, failed, bench="ota_a"):
     """Table cells of one run, and whether the run fails; a garbled figure is a CheckError."""
+    columns, optional = bench_columns(bench)
     values = figures(output)
     if failed:
-        return ["not measured" if column in values.unmeasured else "run failed" for column in COLUMNS], True
+        return ["not measured" if column in values.unmeasured else "run failed" for column in columns], True
     row = []
-    for column in COLUMNS:
+    for column in columns:
         if column in values.garbled:
             raise CheckError(f"garbled figure {column}: {values.garbled[column]!r}")
         if column in values.unmeasured:
             row.append("not measured")
-            failed = failed or column not in MAY_BE_UNMEASURED
+            failed = failed or column not in optional
         elif column not in values:
             row.append("missing")
             failed = True
@@ -87,7 +93,7 @@ def main(argv=None):
     work = ROOT / "build" / "crossings"
     try:
         headers = {name: header(LIBRARY, crossing) for name, crossing in CROSSINGS.items()}
-        netlists = sorted((ROOT / args.netlists).glob("arkos_ota_*.spice"))
+        netlists = sorted((ROOT / args.netlists).glob("arkos_*.spice"))
         if not netlists:
             raise CheckError(f"no cell netlists in {args.netlists}")
         includes = "".join(f".include {path}\n" for path in netlists)
@@ -100,17 +106,20 @@ def main(argv=None):
         rows = []
         for bench, name, output, failed in results:
             try:
-                rows.append((bench, name, *cells(output, failed)))
+                rows.append((bench, name, *cells(output, failed, bench)))
             except CheckError as error:
                 raise CheckError(f"{bench} at {name}: {error}")
     except (CheckError, ValueError, subprocess.TimeoutExpired, OSError) as error:
         print(f"crossings: {error}")
         return 2
 
-    print("| bench | crossing | " + " | ".join(COLUMNS) + " |")
-    print("|" + "---|" * (len(COLUMNS) + 2))
-    for bench, name, row, _ in rows:
-        print(f"| {bench} | {name} | " + " | ".join(row) + " |")
+    for bench in args.benches:
+        columns, _ = bench_columns(bench)
+        print("| bench | crossing | " + " | ".join(columns) + " |")
+        print("|" + "---|" * (len(columns) + 2))
+        for mine, name, row, _ in rows:
+            if mine == bench:
+                print(f"| {bench} | {name} | " + " | ".join(row) + " |")
     return 1 if any(failed for *_, failed in rows) else 0
 
 

@@ -50,7 +50,7 @@ Cells
    * - ``arkos_nres``
      - OTA A and OTA B, inputs on v1 and vgnd, outputs on v1
      - Chua diode
-     - not yet built (stage 2)
+     - built (stage 2), slope rows open
    * - ``arkos_res``
      - two ``arkos_ota_r`` back to back with the same sign
      - floating resistor between v1 and v2
@@ -153,8 +153,11 @@ driving-point characteristic, with the inner slope taken at vgnd and the outer
 slope at plus and minus 2.5 E. E+ is the positive breakpoint (the
 smallest positive such voltage) and E- the negative one (the largest negative
 such voltage). The breakpoint asymmetry is E+ + E-, which is zero for a
-symmetric diode. An input offset of OTA A moves both breakpoints the same way
-and adds about twice the offset to the asymmetry.
+symmetric diode. A threshold offset of OTA A's input pair moves both
+breakpoints the same way and adds about twice that offset to the asymmetry.
+The offsets of its current sources and mirror add a constant current to v1
+instead, which moves the offset of OTA A but not its slope curve, so they do
+not move the breakpoints (Negative resistor, section Cross-check).
 
 OTA A is not degenerated, so E is the half-slope point of a native pair in weak
 inversion and grows in proportion to absolute temperature. The design value is
@@ -392,7 +395,9 @@ Build stages
    classifier, and the design-centre study in numpy with bounded OTAs, the
    measured offsets, the reset phases and the servo (chapter Study). Then
    ``arkos_nres`` with its testbench, the asymmetry row at 30 samples and the
-   fault with one input unit of OTA A removed, which are not built yet.
+   fault with one input unit of OTA A removed (chapter Negative resistor).
+   OTA A and B are not yet resized to the design centre, so the slope rows
+   of ``arkos_nres`` are open.
 3. The ``arkos::mimarray`` primitive, ``arkos_res`` as a two-port,
    ``arkos_gyrator`` with its testbench, the Q and ratio rows, and
    ``arkos_servo`` with its testbench.

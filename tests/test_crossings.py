@@ -91,3 +91,20 @@ def test_missing_library_exits_non_zero(monkeypatch, capsys):
     monkeypatch.setattr(crossings, "LIBRARY", CASES / "nokit" / "libs.tech" / "combined" / "sky130.lib.spice")
     assert crossings.main(["ota_a"]) == 2
     assert "not found" in capsys.readouterr().out
+
+
+def test_nres_columns():
+    output = "\n".join(f"{name} = {value}" for name, value in (
+        ("slope_inner", -9.6), ("slope_outer", -6.3), ("e_pos_mv", 61.8), ("e_neg_mv", -60.6),
+        ("asym_mv", 1.2), ("c_v1_ff", 1214), ("idd_ua", 8.9)))
+    row, failed = crossings.cells(output, False, "nres")
+    assert not failed
+    assert row[crossings.NRES_COLUMNS.index("asym_mv")] == "1.2"
+
+
+def test_nres_breakpoint_not_measured_fails():
+    output = "slope_inner = -9.6\nnot measured: e_pos_mv, no crossing\n"
+    row, failed = crossings.cells(output, False, "nres")
+    assert failed
+    assert row[crossings.NRES_COLUMNS.index("e_pos_mv")] == "not measured"
+    assert row[crossings.NRES_COLUMNS.index("slope_outer")] == "missing"

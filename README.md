@@ -2,7 +2,7 @@
 
 ARKOS is a chaotic Chua oscillator for the SKY130 process at 1.2 V, meant to be placed many times on one die for chaos-synchronisation studies. Its layout is drawn from a Magic Tcl library of parameterised primitives (common-centroid differential pair, ratioed mirror, resistor chain, guard ring), and every element of the oscillator is an OTA or a MIM capacitor. The MIM capacitor array primitive comes with stage 3.
 
-Stage 1 holds the four OTA cells. Stage 2 has begun with the model of the oscillator and the design-centre study in `model/`.
+Stage 1 holds the four OTA cells. Stage 2 adds the model of the oscillator with the design-centre study in `model/`, and the negative resistor `arkos_nres` with its `nres` testbench.
 
 | Cell | Role |
 |---|---|
@@ -18,7 +18,7 @@ The design notes are in `doc/`.
 |---|---|---|
 | Oscillator | `doc/oscillator.rst` | the circuit, its cells and ports, the mapping to the paper's equations, the breakpoint E, the normalised parameters, offset cancellation, the specification and the build stages |
 | Transconductors | `doc/ota.rst` | the OTA circuit, sizes, testbench bias and figures, and the measured figures of the four cells |
-| Negative resistor | `doc/nres.rst` | the Chua diode cell `arkos_nres`, its ports, netlist and layout |
+| Negative resistor | `doc/nres.rst` | the Chua diode cell `arkos_nres`, its ports, netlist, layout, `nres` testbench, rows and measured figures |
 | Study | `doc/study.rst` | the normalised model with bounded OTAs, the design centre, the offset cancellation in the model, the error budget and the targets of the later blocks |
 | Design review | `doc/design_review.rst` | the review findings with their fixes and the tests or runs that cover them |
 
@@ -87,7 +87,7 @@ Three scripts in `benches/` characterise the OTAs beyond the sign-off rows. None
 
 | Script | Output |
 |---|---|
-| `python3 benches/crosscheck.py all` | gm of `arkos_ota_g` against a hand calculation, offset sigma of `arkos_ota_a` against the Pelgrom estimate |
+| `python3 benches/crosscheck.py all` | gm of `arkos_ota_g` against a hand calculation, offset sigma of `arkos_ota_a` against the Pelgrom estimate, and the slopes, E+ and asymmetry sigma of `arkos_nres` against hand values (`nres`) |
 | `python3 benches/branches.py` | current of each branch of every OTA at the five corners, schematic netlists |
 | `python3 benches/crossings.py --netlists build/signoff/arkos/netlists` | every OTA bench at the four crossings, on the netlists extracted by a sign-off run |
 
