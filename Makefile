@@ -73,22 +73,8 @@ build/netlist/%.spice: cells/%/$$*.sch $(SCHEMATICS) $(NETLISTER) | build/netlis
 NRES_OTAS := arkos_ota_a arkos_ota_b
 build/layout/arkos_nres.gds: $(NRES_OTAS:%=cells/%/sizes.tcl)
 
-# xschem writes the top of the negative resistor, and the netlists of its
-# OTAs follow, so that the file holds every subcircuit under the cell
-NRES_PORTS := v1 vgnd vbn_a vbp_a vcp_a vcn_a vbn_b vbp_b vcp_b vcn_b vdd vss
-NRES_TOP := build/netlist/arkos_nres/top.spice
-
-build/netlist/arkos_nres.spice: cells/arkos_nres/arkos_nres.sch cells/arkos_nres/arkos_nres.sym scripts/nres.tcl \
-  $(NETLISTER) $(NRES_OTAS:%=build/netlist/%.spice) | build/netlist
-	@rm -f $@ $(NRES_TOP)
-	@$(TCLSH) scripts/nres.tcl -check < /dev/null
-	@mkdir -p $(dir $(NRES_TOP)) "$$HOME/.xschem"
-	@$(call stage,netlist arkos_nres,xschem -n -s -q -x --rcfile xschemrc --tcl "set undo_type memory; set top_is_subckt 1" \
-	  -o $(dir $(NRES_TOP)) -N $(notdir $(NRES_TOP)) cells/arkos_nres/arkos_nres.sch < /dev/null > $(NRES_TOP:.spice=.log) 2>&1)
-	@! grep -i 'error\|not found\|warning\|cannot\|unable' $(NRES_TOP:.spice=.log) || { echo "xschem reported problems, see $(NRES_TOP:.spice=.log)"; exit 1; }
-	@grep -qx '.subckt arkos_nres $(NRES_PORTS)' $(NRES_TOP) || { echo "$(NRES_TOP): no .subckt arkos_nres $(NRES_PORTS)"; exit 1; }
-	@! grep -E '(^| )net[0-9]+( |$$)|IS MISSING' $(NRES_TOP) || { echo "$(NRES_TOP): open pin or missing symbol"; exit 1; }
-	@cat $(NRES_TOP) $(NRES_OTAS:%=build/netlist/%.spice) > $@
+# the negative resistor's netlist carries those of its OTAs
+build/netlist/arkos_nres.spice: scripts/nres.tcl $(NRES_OTAS:%=build/netlist/%.spice)
 
 # an OTA bench follows the sizes and bias of its cell
 benches/ota_%.sch: cells/arkos_ota_%/sizes.tcl cells/arkos_ota_$$*/arkos_ota_$$*.sym scripts/bench.tcl scripts/common.tcl

@@ -4,8 +4,26 @@
 set -eu
 
 root=$(cd "$(dirname "$0")/.." && pwd)
-cells="arkos_ota_a arkos_ota_b arkos_ota_r arkos_ota_g"
-ports="inp inn out vbn vbp vcp vcn vdd vss"
+cells="arkos_ota_a arkos_ota_b arkos_ota_r arkos_ota_g arkos_nres"
+
+# ports, generator and own cells that each cell's netlist carries
+cell_ports() {
+    case $1 in
+        arkos_nres) echo "v1 vgnd vbn_a vbp_a vcp_a vcn_a vbn_b vbp_b vcp_b vcn_b vdd vss" ;;
+        *) echo "inp inn out vbn vbp vcp vcn vdd vss" ;;
+    esac
+}
+check_generated() {
+    case $1 in
+        arkos_nres) tclsh "$root/scripts/nres.tcl" -check ;;
+        *) tclsh "$root/scripts/schematic.tcl" -check "$1" ;;
+    esac
+}
+children() {
+    case $1 in
+        arkos_nres) echo "arkos_ota_a arkos_ota_b" ;;
+    esac
+}
 
 # a failed netlist is removed, so nothing downstream reads it
 output=
@@ -57,7 +75,7 @@ check_open() {
 }
 
 check_cell() {
-    cell=$1 netlist=$2
+    cell=$1 netlist=$2 ports=$(cell_ports "$1")
     header=$(grep -i '^\.subckt' "$netlist" || true)
     [ "$header" = ".subckt $cell $ports" ] || fail "$netlist: expected '.subckt $cell $ports', got '$header'"
     grep -q '^\.ends' "$netlist" || fail "$netlist: no .ends"
@@ -81,9 +99,16 @@ for item in "$@"; do
             echo "wrote build/benches/$name.spice"
             ;;
         *)
-            tclsh "$root/scripts/schematic.tcl" -check "$item" || fail "$item: schematic out of date, run tclsh scripts/schematic.tcl"
+            check_generated "$item" || fail "$item: schematic out of date, run its generator"
             run_xschem "$root/cells/$item/$item.sch" "$root/build/netlist" "$item.spice" 1
             check_cell "$item" "$root/build/netlist/$item.spice"
+
+            # the symbols of own cells stop xschem from descending, so their
+            # netlists follow the top and the file holds every subcircuit
+            for child in $(children "$item"); do
+                [ -s "$root/build/netlist/$child.spice" ] || fail "$item: build/netlist/$child.spice is missing"
+                cat "$root/build/netlist/$child.spice" >> "$output"
+            done
             output=
             echo "wrote build/netlist/$item.spice"
             ;;
