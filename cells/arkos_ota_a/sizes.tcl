@@ -8,4 +8,4 @@ set sizes {
 }
 
 # nominal bias of the benches: currents per side in A, cascode margins in V
-set bias {tail 1.35e-07 fold 2e-07 margin_p 0.25 margin_n 0.25}
+set bias {tail 1.09e-07 fold 1.5e-07 margin_p 0.25 margin_n 0.25}
