@@ -329,8 +329,8 @@ S5 come from the cells, S6 to S8 from the change.
        v1.
      - That figure of the ``nres`` testbench, and the model agreement study.
      - The study draws C1, C2 and C3 smaller by the capacitances measured on the OTA cells (commit a4f9e65),
-       0.86 pF on v1 with the load (Study, section Targets). The ``nres`` testbench then measured 1214 fF on v1
-       from ``arkos_nres`` alone after extraction (sign-off at 5a280ca), with its wiring and the phase lag of
+       0.86 pF on v1 with the load (Study, section Targets). The ``nres`` testbench then measured 1021 fF on v1
+       from ``arkos_nres`` alone after extraction (sign-off at e10b9d9), with its wiring and the phase lag of
        the OTAs, so C1 must be drawn smaller by that figure (listed). Open for the agreement, stage 5.
    * - S5. The PMOS fold sets the output conductance at the cold corners.
      - The source margin that follows absolute temperature leaves the PMOS sources 0.11 V at ``ss_cold``, so
@@ -340,8 +340,9 @@ S5 come from the cells, S6 to S8 from the change.
      - serious
      - A longer PMOS cascode, or a source margin that does not shrink at cold.
      - The slope rows of the ``nres`` testbench at every corner.
-     - The rows exist and run at every corner (sign-off at 5a280ca). They are open until OTA A and B are resized
-       to the design centre, and the output conductance then has to be judged again.
+     - The rows exist and run at every corner. With OTA A and B resized (sign-off at e10b9d9) OTA B's gain is
+       370 at ``ss_cold``, and the slopes miss only at ``sf_hot`` and ``ff_hot``, by the drift of gm with the
+       stand-in bias and the resistor corner (listed).
    * - S6. The auto-zero cannot hold v1 with an integrator alone.
      - v1 sees gR - (gA + gB), about -1.2 uA/V, so the loop's characteristic polynomial
        C1 p^2 - (1.2 uA/V) p + K has right-half-plane roots for every integrator gain K. The growth time is
@@ -383,5 +384,5 @@ The study ran the first two in the model at its own centre (``make study`` at f8
 correction matched the offsets with the residual that the sense offset leaves, and the slow servo started from
 s = -0.09 to 0.08 kept the double scroll and left s within 0.017 (Study, section Offset cancellation). The
 third was run on ``arkos_nres`` with one of the four inp units of OTA A removed. It failed the asymmetry row
-with 34.3 mV at ``ff_hot`` in the sign-off run at 5a280ca, while the offset of OTA A was 10.3 mV at ``tt``
-(Negative resistor, section Fault).
+with 35.1 mV at ``sf_hot`` in the sign-off run at e10b9d9, and the offset of OTA A was 10.3 mV at ``tt`` on a
+patched copy (Negative resistor, section Fault).

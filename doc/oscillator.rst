@@ -164,8 +164,9 @@ inversion and grows in proportion to absolute temperature. The design value is
 58 mV at 27 C, which gives an estimate of 77 mV at 125 C. Every linear range is
 sized for E at 125 C, and a row written as a multiple of E uses that estimate
 (2 E is 154 mV, 3 E is 231 mV and 4 E is 308 mV). The measured E of OTA A is
-given in Transconductors, section Measured figures. It reaches 83.3 mV at the
-hot corners, above the estimate, so the ranges of OTA B and R also have rows
+given in Transconductors, section Measured figures. It reached 83.3 mV at the
+hot corners in the sign-off run at 2e3f230 (82.6 mV at e10b9d9, after OTA A
+was resized), above the estimate, so the ranges of OTA B and R also have rows
 of 250 mV (3 E) and the range of OTA G a row of 167 mV (2 E) at ``ff_hot`` and
 ``sf_hot``.
 
@@ -236,10 +237,11 @@ resistor OTA that drives v1 has its non-inverting input on v2, so its offset
 enters with a minus sign. The offsets of OTA D and of the resistor OTA on v2
 only shift z and drop out. ``tests/test_model.py`` checks this formula against
 a direct simulation with each of the six offsets applied alone. The offsets measured on
-the built cells (18.4 mV for B, 15.3 mV for R and 9.0 mV for G at one sigma,
-from the sign-off runs at commits 98f4210 and 2e3f230, Transconductors, section Measured
-figures) give s a sigma of about 0.36, while the double scroll tolerates well
-under 0.1. The offsets come from the DC current sources (tails and PMOS
+the cells of stage 1 (18.4 mV for B, 15.3 mV for R and 9.0 mV for G at one sigma,
+from the sign-off runs at commits 98f4210 and 2e3f230) give s a sigma of about
+0.36. OTA B resized to the design centre has 23.7 mV at its lower gm (sign-off
+run at e10b9d9, Transconductors, section Measured figures). The double scroll
+tolerates well under 0.1. The offsets come from the DC current sources (tails and PMOS
 sources), which have only 0.11 V across them at 1.14 V and -40 C. Larger
 sources cut the offset of OTA B by about a third at most, so the offsets are
 cancelled in the loop instead.
