@@ -71,7 +71,7 @@ Findings
        it finds.
      - The study's report, and a row that needs ``orbit.double_scroll`` = 1 in each of 30 mismatch samples at
        ``tt``.
-     - The study scans s and the joint directions and derives the offset targets (``make study`` at f8b5538,
+     - The study scans s and the joint directions and derives the offset targets (``make study`` at 6863494,
        Study, sections Design centre and Targets). The offsets of B, R and G miss those targets and are
        listed. Open for the orbit row, stage 4.
    * - R6. The floating resistor's output conductances were left out of the mapping.
@@ -301,7 +301,7 @@ S5 come from the cells, S6 to S8 from the change.
        follow from the servo's range and the state swings.
      - The design-centre study's Monte Carlo with and without cancellation, the ``servo`` testbench, and the
        row that needs ``orbit.double_scroll`` = 1 in each of 30 mismatch samples at ``tt``.
-     - covered in the model by ``make study`` at f8b5538 (Study, section Offset cancellation: 4, 8 and 30
+     - covered in the model by ``make study`` at 6863494 (Study, section Offset cancellation: 2, 6 and 30
        of 30 samples double scroll without cancellation, with the slow servo alone, and with the auto-zero
        and servo). Open for the circuit, stages 3 and 4.
    * - S2. The gyrator OTAs set the inductor's loss themselves.
@@ -328,7 +328,7 @@ S5 come from the cells, S6 to S8 from the change.
      - C1 is drawn smaller by the measured total, and the ``nres`` testbench reports the total capacitance on
        v1.
      - That figure of the ``nres`` testbench, and the model agreement study.
-     - The study draws C1, C2 and C3 smaller by the capacitances measured on the OTA cells (commit a4f9e65),
+     - The study draws C1, C2 and C3 smaller by the capacitances measured on the OTA cells (commit e10b9d9),
        0.86 pF on v1 with the load (Study, section Targets). The ``nres`` testbench then measured 1021 fF on v1
        from ``arkos_nres`` alone after extraction (sign-off at e10b9d9), with its wiring and the phase lag of
        the OTAs, so C1 must be drawn smaller by that figure (listed). Open for the agreement, stage 5.
@@ -351,7 +351,7 @@ S5 come from the cells, S6 to S8 from the change.
      - A proportional-integral fast mode, with a proportional conductance above gA + gB from the same sense
        path, and an auto-zero phase of at least 25 tank periods.
      - The fast-mode settling row of the ``servo`` testbench, and the ``startup`` testbench.
-     - shown in the model by ``make study`` at f8b5538 and ``tests/test_model.py``: a pole at +5.87 per
+     - shown in the model by ``make study`` at 6863494 and ``tests/test_model.py``: a pole at +5.96 per
        period with the integrator alone, -0.33 with the proportional-integral mode, and v1 held within
        0.042 E over the auto-zero. Open for the circuit, stages 3 and 4.
    * - S7. The sense OTA's offset alone can push a sample past the escape edge.
@@ -362,7 +362,7 @@ S5 come from the cells, S6 to S8 from the change.
      - At most 6.6 mV at 3 sigma for the sense OTA, or an auto-zero of it in the first reset phase. The sense
        offset enters the study's Monte Carlo.
      - An offset row of the ``servo`` testbench over 30 samples at every corner.
-     - in the model's Monte Carlo at 2.2 mV sigma by ``make study`` at f8b5538, which sets a target of
+     - in the model's Monte Carlo at 2.2 mV sigma by ``make study`` at 6863494, which sets a target of
        3.0 mV at 3 sigma for the centre (Study, section Targets). Open for the ``servo`` row, stage 3.
    * - S8. A slow servo of 500 periods cannot be measured in a 400-period orbit testbench.
      - At 500 periods 45 % of the release error remains at the end of the run, and running five time
@@ -372,7 +372,7 @@ S5 come from the cells, S6 to S8 from the change.
        ``servo`` testbench. ``servo_residual`` is the mean correction over the last quarter of the run
        against the auto-zero value, in units of E.
      - The ``orbit`` testbench and its ``servo_residual`` figure.
-     - the study keeps 50 periods and shows 25 to 200 periods in the model (``make study`` at f8b5538).
+     - the study keeps 50 periods and shows 25 to 200 periods in the model (``make study`` at 6863494).
        Open for the ``orbit`` testbench, stage 4.
 
 The review's own probes found three points sound. The auto-zero's correction equals minus the sum of the offset
@@ -380,9 +380,9 @@ currents on v1, including the current that the offset of OTA C drives through R.
 periods, started anywhere from s = -0.09 to 0.08, returned to within 0.017 and did not lock onto the periodic
 gap near 0.08. The mis-sized fault (one of the three input units of one half of OTA A removed) moves the
 asymmetry by about 27 mV at 27 C and 21 mV at -40 C while the offset stays below E, so it still fails its row.
-The study ran the first two in the model at its own centre (``make study`` at f8b5538). The auto-zero's
+The study ran the first two in the model at its own centre (``make study`` at 6863494). The auto-zero's
 correction matched the offsets with the residual that the sense offset leaves, and the slow servo started from
-s = -0.09 to 0.08 kept the double scroll and left s within 0.017 (Study, section Offset cancellation). The
+s = -0.09 to 0.08 kept the double scroll and left s within 0.019 (Study, section Offset cancellation). The
 third was run on ``arkos_nres`` with one of the four inp units of OTA A removed. It failed the asymmetry row
 with 35.1 mV at ``sf_hot`` in the sign-off run at e10b9d9, and the offset of OTA A was 10.3 mV at ``tt`` on a
 patched copy (Negative resistor, section Fault).

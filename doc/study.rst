@@ -8,7 +8,7 @@ model also holds the six OTA offsets, the reset phases and the offset servo. The
 same orbit classifier that the ``orbit`` testbench will use decides whether a
 run is a double scroll. The centre, its margins, the Monte Carlo of the offsets
 and the targets of the later blocks below come from one run of ``make study``
-at commit f8b5538 on 2026-12-24, which took 461 s. The results are in
+at commit 6863494 on 2026-12-24, which took 522 s. The results are in
 ``doc/study/results.json``, and the three plots beside it are made by the same
 run. Figures quoted from other runs name their own.
 
@@ -108,8 +108,8 @@ conductances in units of the nominal gR.
 
 At a corner each OTA keeps the gm ratio (corner against ``tt``), gain, ranges
 and capacitances of its cell from ``model/ota_figures.csv``, which
-``model/ota_figures.py`` wrote from the sign-off run at commit a4f9e65 on
-2026-12-24. Voltages are normalised by E at that corner. C1, C2 and C3 are
+``model/ota_figures.py`` wrote from the sign-off run at commit e10b9d9 on
+2026-12-24, with OTA A and B at the gm that this study asks for. Voltages are normalised by E at that corner. C1, C2 and C3 are
 drawn smaller by the parasitics at ``tt``, so the centre holds there.
 
 Integration is fixed-step RK4 with 100 steps per period of the tank resonance
@@ -133,12 +133,12 @@ Every run starts from the release point (x = 0.03, y = z = 0) with the loss of
 Q0 = 27.5 in the inductor.
 
 A candidate must keep its swings within the linear ranges of the built OTAs at
-125 C, in units of E at 125 C (B 3.37 on x, R 3.10 on x - y, G 2.03 on y), and
+125 C, in units of E at 125 C (B 3.30 on x, R 3.12 on x - y, G 2.04 on y), and
 the swing of z then sets gd/gR, with 15 % margin. Of a grid of 256 centres
-(alpha 9 to 15.6, beta 14 to 28.58, a -1.15 to -1.35, b -0.55 to -0.78), 58
+(alpha 9 to 15.6, beta 14 to 28.58, a -1.15 to -1.35, b -0.55 to -0.78), 55
 met the swings and were double scroll at the centre. The six best on a short
 scan got the full scan, then a grid of 81 centres within 4 % of the best was
-screened and its six best scanned as well.
+screened (38 kept) and its six best scanned as well.
 
 .. table:: Design centre
 
@@ -156,9 +156,9 @@ Along the joint directions the distances are 4 % / 11 % for R, at least 15 %
 both ways for alpha with beta, 14 % / 3 % for alpha against beta, 5 % / at
 least 15 % for a with b and 12 % / at least 15 % for a against b. The window
 of s is plus and minus 0.065. The smallest distance is 3 % (alpha, minus
-side). Two other centres reached 3 % (alpha 16.22, beta 23.92, a -1.35,
-b -0.595 and alpha 11, beta 18, a -1.35, b -0.62) and lost on the sum of their
-distances. Every edge found is a periodic window, and the double scroll
+side). Three other centres reached 3 % (alpha 16.22, beta 23.92, a -1.35,
+b -0.595, then alpha 11, beta 18, a -1.35, b -0.62, and alpha 14.98,
+beta 23.92, a -1.296, b -0.645) and lost on the sum of their distances. Every edge found is a periodic window, and the double scroll
 resumes beyond most of them.
 
 .. figure:: study/region.png
@@ -171,10 +171,10 @@ resumes beyond most of them.
    =====  =====  ===================================
    Node   Swing  Limit
    =====  =====  ===================================
-   x      3.23   3.37 (OTA B)
-   x - y  2.81   3.10 (OTA R)
-   y      0.69   2.03 (OTA C)
-   z      5.42   sets gd/gR = 3.07 (OTA D at 2.03 E)
+   x      3.23   3.30 (OTA B)
+   x - y  2.81   3.12 (OTA R)
+   y      0.69   2.04 (OTA C)
+   z      5.42   sets gd/gR = 3.05 (OTA D at 2.04 E)
    =====  =====  ===================================
 
 The two sets of the design plan fail here. The classic set is periodic at its
@@ -190,12 +190,12 @@ Corners
 
 At each corner the model is run from the auto-zero with a sense offset of one
 sigma (2.2 mV) and no other offset. With the testbenches' bias stand-in, whose
-tail currents are constant, the gm of OTA A falls as 1/T (0.817 of ``tt`` at
-``ff_hot`` and 1.173 at ``ss_cold``) while the degenerated OTAs follow their
-poly resistors (0.828 to 1.179), so a moves from -1.34 at ``tt`` to -1.64 at
-``ss_cold`` and -1.12 at ``ff_hot``. A bias that makes OTA A's tail current
+tail currents are constant, the gm of OTA A falls as 1/T (0.812 of ``tt`` at
+``ff_hot`` and 1.174 at ``ss_cold``) while the degenerated OTAs follow their
+poly resistors (0.829 to 1.179), so a moves from -1.34 at ``tt`` to -1.67 at
+``ss_cold`` and -1.10 at ``ff_hot``. A bias that makes OTA A's tail current
 proportional to UT over the same poly resistor keeps gA/gR fixed, and a then
-stays within 0.7 % over the corners. The study calls this the bias target and
+stays within 1.7 % over the corners. The study calls this the bias target and
 runs both.
 
 .. table:: Double scroll at the corners (side changes in 400 periods)
@@ -203,11 +203,11 @@ runs both.
    ===========  ===============  ===========
    Corner       Stand-in bias    Bias target
    ===========  ===============  ===========
-   ``tt``       78               78
-   ``ss_cold``  67               60
-   ``ff_hot``   57               113
-   ``fs_cold``  70               68
-   ``sf_hot``   72               88
+   ``tt``       83               83
+   ``ss_cold``  71               68
+   ``ff_hot``   75               109
+   ``fs_cold``  73               69
+   ``sf_hot``   63               80
    ===========  ===============  ===========
 
 Every run is a double scroll, although a with the stand-in bias moves well past
@@ -217,22 +217,22 @@ Offset cancellation
 -------------------
 
 The linearised auto-zero loop (x, y, v3 and the correction) has a pole with a
-real part of +5.87 per resonance period when the servo is an integrator alone,
+real part of +5.96 per resonance period when the servo is an integrator alone,
 a growth time of 3.4 us at 50 kHz, and -0.33 per period with the proportional
 conductance of 3 gR and an integral time constant of 3 periods
 (``tests/test_model.py`` checks the pole against the simulated growth). Over
-the 25 periods of the auto-zero phase, v1 runs to 36 E and into the OTAs'
+the 25 periods of the auto-zero phase, v1 runs to 33 E and into the OTAs'
 clipping with the integrator alone, and stays within 0.042 E with the
 proportional-integral mode (design review, finding S6). The correction that
 the auto-zero leaves is (1 + a - r/(R + r)) times the sense offset, with r the
 inductor's series loss, which ``tests/test_model.py`` checks by hand.
 
 The Monte Carlo draws the six OTA offsets from the sigmas measured at ``tt``
-(A 1.80 mV, B 18.4 mV, R 15.3 mV, G 9.0 mV) and a sense offset with a sigma of
+(A 1.80 mV, B 23.7 mV, R 15.3 mV, G 9.0 mV) and a sense offset with a sigma of
 2.2 mV (6.6 mV at 3 sigma, design review, finding S7), 30 samples with seed
-1993. In units of E at ``tt`` (63.0 mV) s then has a sigma of 0.28 over the
+1993. In units of E at ``tt`` (62.6 mV) s then has a sigma of 0.31 over the
 samples. The slow servo has a time constant of 50 resonance periods, set from
-the detector gain of 12.5 that the model measures at the centre.
+the detector gain of 11.5 that the model measures at the centre.
 
 .. table:: Monte Carlo of 30 samples at ``tt``
 
@@ -240,17 +240,17 @@ the detector gain of 12.5 that the model measures at the centre.
    Case                  Double scroll  Residual s, rms   Residual s,      Ripple
                                                           worst
    ====================  =============  ================  ===============  ==========
-   no cancellation       4 of 30        0.28              0.51             none
-   slow servo alone      8 of 30        0.31              0.67             0.72 mV
-   auto-zero and servo   30 of 30       0.016             0.031            0.63 mV
+   no cancellation       2 of 30        0.31              0.53             none
+   slow servo alone      6 of 30        0.28              0.51             0.41 mV
+   auto-zero and servo   30 of 30       0.015             0.035            0.67 mV
    ====================  =============  ================  ===============  ==========
 
 The ripple is the median over the samples of the correction's spread over the
 last quarter, in mV of v1. The slow servo alone cannot bring back a sample
-that has already left for the outer cycle. Of the 8 that it kept, the
+that has already left for the outer cycle. Of the 6 that it kept, the
 correction settled within 10 % of its step (or three times its spread) after
-78 periods at the median and 258 at the worst. After the auto-zero the mean
-correction over the last quarter moved by at most 0.054 E from its auto-zero
+91 periods at the median and 250 at the worst. After the auto-zero the mean
+correction over the last quarter moved by at most 0.058 E from its auto-zero
 value (``servo_residual`` of the ``orbit`` testbench).
 
 .. figure:: study/montecarlo.png
@@ -260,7 +260,7 @@ value (``servo_residual`` of the ``orbit`` testbench).
 
 The slow servo alone, started at s from -0.09 to 0.08 in steps of 0.01 with
 no other offset, kept the double scroll in every run and left s within
-0.017. The settle time of those runs spread from 0 to 267 periods, because the
+0.019. The settle time of those runs spread from 0 to 274 periods, because the
 detector output of a chaotic orbit is noisy.
 
 .. table:: Longer slow time constants, 10 samples each after the auto-zero
@@ -268,9 +268,9 @@ detector output of a chaotic orbit is noisy.
    =================  =============  ===========  ===============
    Time constant      Double scroll  Ripple       Residual s, rms
    =================  =============  ===========  ===============
-   25 periods         10             1.04 mV      0.011
-   50 periods         10             0.60 mV      0.013
-   100 periods        10             0.29 mV      0.008
+   25 periods         10             1.47 mV      0.019
+   50 periods         10             0.63 mV      0.009
+   100 periods        10             0.39 mV      0.010
    200 periods        10             0.14 mV      0.004
    =================  =============  ===========  ===============
 
@@ -279,7 +279,7 @@ settle (design review, finding S8).
 
 Released from the origin the centre runs a double scroll with a peak of 3.2 E.
 Started near -7.5 E on all three nodes, as without the reset, the bounded
-model runs the outer cycle (one turn in every visit, peak 30.8 E in the model,
+model runs the outer cycle (one turn in every visit, peak 44.0 E in the model,
 which has no supply rails).
 
 Error budget
@@ -295,11 +295,11 @@ margin. With the smallest distance at 3 % the budget does not close.
    ==================================  ==============================  ==========  =======
    Source                              Figure                          Share       Allowed
    ==================================  ==============================  ==========  =======
-   corners, stand-in bias              a -16.4 % at ``ff_hot``         2.05        1/3
+   corners, stand-in bias              a -18.0 % at ``ff_hot``         2.25        1/3
    corners, bias target                beta -2.3 % at ``ff_hot``       0.38        1/3
-   mismatch after cancellation         3 sigma of s 0.047 (window      0.73        1/3
+   mismatch after cancellation         3 sigma of s 0.046 (window      0.71        1/3
                                        0.065)
-   output conductances at ``tt``       b 1.35 % less negative          0.11        1/6
+   output conductances at ``tt``       b 1.0 % less negative           0.08        1/6
    ==================================  ==============================  ==========  =======
 
 The share of a corner is its drift from ``tt`` along each parameter over the
@@ -308,11 +308,11 @@ distance to the edge on that side. With the bias target the worst corner is
 2.3 % against 6 %. The mismatch share has two parts of about the same size.
 The auto-zero leaves (1 + a) times the sense offset, 0.012 at one sigma, and
 the slow servo's correction wanders with the noise of the detector, which left
-s within 0.017 even without any offset (the sweep above). The sense offset
+s within 0.019 even without any offset (the sweep above). The sense offset
 target below keeps the first part within its third, and a slow time constant
 of 200 periods cut the second to 0.004 rms in the model, but 50 periods are
 kept for the ``orbit`` testbench. The input and output capacitances are compensated in C1, C2 and C3 at ``tt``,
-and they move alpha by at most 0.18 % over the corners.
+and they move alpha by at most 0.19 % over the corners.
 
 Effects outside equations (1) and (2)
 -------------------------------------
@@ -353,33 +353,35 @@ z sets gR. The paper's 160 kHz is a comparison only.
    ===========  ==============================================
    Quantity     Value
    ===========  ==============================================
-   C1           3.88 pF, drawn 3.02 pF (0.86 pF of OTA parasitics and load)
-   C2           60.5 pF, drawn 59.9 pF
-   C3           24.8 pF, drawn 24.4 pF
-   L            168 mH (C3 / (gc gd))
-   R            252 kohm (gR 3.96 uA/V)
-   gA, gB       2.89 uA/V, 2.46 uA/V
+   C1           3.91 pF, drawn 3.05 pF (0.86 pF of OTA parasitics and load)
+   C2           60.9 pF, drawn 60.3 pF
+   C3           24.6 pF, drawn 24.2 pF
+   L            166 mH (C3 / (gc gd))
+   R            251 kohm (gR 3.99 uA/V)
+   gA, gB       2.91 uA/V, 2.48 uA/V
    gc = gd      12.16 uA/V
-   E            63.0 mV at ``tt``
+   E            62.6 mV at ``tt``
    resonance    50 kHz
    ===========  ==============================================
 
-.. table:: OTA targets at the centre (ranges and offsets at 125 C, E 82.7 mV)
+.. table:: OTA targets at the centre (ranges and offsets at 125 C, E 82.0 mV)
 
    =====  =========  ==================  ================  ==========
    OTA    gm         Linear range        Offset, 3 sigma   Gain
    =====  =========  ==================  ================  ==========
-   A      2.89 uA/V  saturates at E      8 mV (own row)    348
-   B      2.46 uA/V  267 mV              11.6 mV           348
-   R      3.96 uA/V  232 mV              23.8 mV           348
+   A      2.91 uA/V  saturates at E      8 mV (own row)    348
+   B      2.48 uA/V  265 mV              5.8 mV            348
+   R      3.99 uA/V  230 mV              25.6 mV           348
    G      12.16      146 mV              21.9 mV           348
    =====  =========  ==================  ================  ==========
 
 An offset of an OTA shifts its input within its linear range, so each offset
 target is the room left between the swing and the range at 125 C. The offsets
-measured at ``tt`` are 55 mV (B), 46 mV (R) and 27 mV (G) at 3 sigma, so the
+measured at ``tt`` are 71 mV (B), 46 mV (R) and 27 mV (G) at 3 sigma, so the
 swings of B, R and G need more room or smaller offsets (listed in
-``signoff/pending``). The gain target is the gain at which the output
+``signoff/pending``). OTA A and B were resized to these gm targets, within
+1.0 % and 0.6 % of the centre's values (Transconductors, section Measured
+figures), before this run. The gain target is the gain at which the output
 conductances on v1, left uncompensated, shift a by one sixth of the smallest
 distance. Compensated at ``tt``, only their change over the corners counts,
 which the corner budget above holds. OTA A's gm must follow gR over the
@@ -391,37 +393,38 @@ as a current proportional to UT over the degeneration's poly resistor.
    =======================================  ============================
    Quantity                                 Value
    =======================================  ============================
-   correction range                         plus and minus 0.36 uA
-   correction transconductance              1.45 uA/V over 0.25 V on Cs
-   proportional conductance, auto-zero      11.9 uA/V (3 gR)
+   correction range                         plus and minus 0.40 uA
+   correction transconductance              1.59 uA/V over 0.25 V on Cs
+   proportional conductance, auto-zero      12.0 uA/V (3 gR)
    integral time constant, auto-zero        60 us (3 periods)
    auto-zero length                         500 us (25 periods)
    slow time constant                       1 ms (50 periods)
    sense transconductance, slow mode        2.2 nA/V on Cs = 10 pF
    sense offset, 3 sigma                    3.0 mV
-   leakage on Cs                            at most 37 pA at ``ff_hot``
+   leakage on Cs                            at most 34 pA at ``ff_hot``
    =======================================  ============================
 
 The correction range is 4 sigma of the offset in units of E, taken at the
-smallest E of the corners (49.1 mV), times E at ``tt`` and gR, which is 5.1
+smallest E of the corners (48.9 mV), times E at ``tt`` and gR, which is 5.1
 sigma of the offset current at ``tt`` and covers the drift of the offsets over
 the corners. The sense offset is one third of the window of s over the
 magnitude of 1 + a, in units of E at -40 C. The leakage limit is one third of
 that window times E, the slow sense transconductance and the detector gain.
 
-The capacitors take 89 pF, about 77,000 um2 of array at the pitch in the
-Oscillator chapter (section Area). With 30,000 um2 for the OTAs, bias and
-rings and 20 % of the 150,000 um2 for routing, about 13,000 um2 are left for
-Cs, which needs about 8,600 um2 at 10 pF.
+The capacitors take 89 pF, about 77,000 um2 of array at 864 um2 per pF, the
+pitch of a 103 pF array with its dummy ring in the design plan's estimate.
+With 30,000 um2 for the OTAs, bias and rings and 20 % of the 150,000 um2 for
+routing, about 12,700 um2 are left for Cs, which needs about 8,600 um2 at
+10 pF.
 
 Running the study
 -----------------
 
 ``make study`` runs ``model/study.py``, which reads ``model/ota_figures.csv``
 and writes ``doc/study/results.json`` and the three plots. It is not run in CI.
-The 30-sample Monte Carlo with its three cases took 66.6 s of the 461 s at
-commit f8b5538 on a machine with 8 cores, of which the model uses one, while
-the pytest suite ran beside it.
+The 30-sample Monte Carlo with its three cases took 80.8 s of the 522 s at
+commit 6863494 on a machine with 8 cores, of which the model uses one, while
+other simulations ran beside it.
 ``python3 model/study.py --benchmark`` times that Monte Carlo alone, at the
 centre and detector gain of ``doc/study/results.json``.
 
