@@ -364,6 +364,14 @@ z sets gR. The paper's 160 kHz is a comparison only.
    resonance    50 kHz
    ===========  ==============================================
 
+C1 is drawn smaller by the input and output capacitances of the OTAs alone.
+The ``nres`` testbench later measured 1021 fF on v1 from ``arkos_nres`` after
+extraction, against the 227 fF that its two OTAs count here, because the
+phase lag of the transconductances and the wiring of the cell add to it
+(Negative resistor, section Measured figures, sign-off at e10b9d9). With that
+figure in place of the OTA capacitances of A and B, C1 is drawn at about
+2.25 pF. The model has not been rerun with it.
+
 .. table:: OTA targets at the centre (ranges and offsets at 125 C, E 82.0 mV)
 
    =====  =========  ==================  ================  ==========
