@@ -60,7 +60,7 @@ class Outcome:
 def settle_periods(times, q, period, average=10):
     """periods after the release until the correction, averaged over a number of periods, stays
     within SETTLE_BAND of its step from the release to the mean of the last quarter, or within
-    three times the spread of that average over the last quarter where this is wider"""
+    three times the spread of that average over its last third where this is wider"""
     samples = max(1, int(round(average * period / (times[1] - times[0]))))
     kernel = np.ones(samples) / samples
     smooth = np.apply_along_axis(lambda column: np.convolve(column, kernel, mode="valid"), 0, q)

@@ -171,3 +171,28 @@ def test_built_layout_labels():
             texts.append((shape.text.string, info.layer))
     assert sorted(texts) == sorted((port, 69) for port in PORTS)
     assert sorted(layout.cell(index).name for index in top.each_child_cell()) == ["arkos_ota_a", "arkos_ota_b"]
+
+
+# the netlister appends the netlists of the cell's OTAs
+def nres_copy(folder):
+    for part in ("scripts", "cells/arkos_ota_a", "cells/arkos_ota_b", "cells/arkos_nres"):
+        shutil.copytree(ROOT / part, folder / part)
+    shutil.copy2(ROOT / "xschemrc", folder / "xschemrc")
+    return folder
+
+
+def test_netlister_appends_the_otas(tmp_path):
+    project = nres_copy(tmp_path / "project")
+    result = run(["sh", project / "scripts" / "netlist.sh", "arkos_ota_a", "arkos_ota_b", "arkos_nres"], project)
+    assert result.returncode == 0, result.stderr
+    text = (project / "build" / "netlist" / "arkos_nres.spice").read_text()
+    headers = [line.split()[1] for line in text.splitlines() if line.lower().startswith(".subckt")]
+    assert headers == ["arkos_nres", "arkos_ota_a", "arkos_ota_b"]
+
+
+def test_netlister_needs_the_ota_netlists(tmp_path):
+    project = nres_copy(tmp_path / "project")
+    result = run(["sh", project / "scripts" / "netlist.sh", "arkos_nres"], project)
+    assert result.returncode == 1
+    assert "build/netlist/arkos_ota_a.spice is missing" in result.stderr
+    assert not (project / "build" / "netlist" / "arkos_nres.spice").exists()
