@@ -168,7 +168,5 @@ def test_nres_missing_ota_gain_cannot_run(nres_check, capsys):
 
 
 @pytest.mark.built
-@pytest.mark.xfail(not (ROOT / "cells" / "arkos_nres" / "arkos_nres.sym").is_file(), strict=True,
-                   reason="arkos_nres is not drawn yet")
 def test_nres_agrees_with_hand_calculation():
     assert crosscheck.main(["nres", "--samples", "30", "--jobs", "2"]) == 0

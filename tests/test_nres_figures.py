@@ -329,8 +329,6 @@ def test_missing_capacitance_fails(results):
 
 
 # generator; the committed bench follows the symbol of the cell
-@pytest.mark.xfail(not (ROOT / "cells" / CELL / f"{CELL}.sym").is_file(), strict=True,
-                   reason="cells/arkos_nres/arkos_nres.sym is not drawn yet")
 def test_project_bench_current():
     result = run(["tclsh", ROOT / "scripts" / "nres_bench.tcl", "-check"], ROOT)
     assert result.returncode == 0, result.stderr
@@ -385,8 +383,6 @@ def test_generate_refuses_bad_sizes(tmp_path):
 
 # the bench in plain ngspice on the cell, after make has built the netlists and decks
 @pytest.mark.built
-@pytest.mark.xfail(not (ROOT / "cells" / CELL / f"{CELL}.sym").is_file(), strict=True,
-                   reason="cells/arkos_nres/arkos_nres.sym is not drawn yet")
 def test_bench_sim(tmp_path):
     environment = {name: value for name, value in os.environ.items() if name not in ("MAKEFLAGS", "MAKELEVEL", "MFLAGS")}
     result = subprocess.run(["make", "-s", "--no-print-directory", "sim", f"BENCH={BENCH}", "CORNER=tt",
