@@ -1,7 +1,7 @@
 set here [file dirname [file normalize [info script]]]
 set root [file dirname [file dirname $here]]
 set cell [file tail $here]
-lappend auto_path [file join $root lib]
+source [file join $root scripts ota_layout.tcl]
 
 # nets of the OTA ports; a port missing here is refused
 set otas {
@@ -30,11 +30,6 @@ set supply_width 1.0
 set rail_space 0.4
 set edge 0.4
 
-proc sizes_of {path} {
-    source $path
-    return $sizes
-}
-
 proc drop_lines {pins x} {
     set lines [dict create]
     foreach pin $pins {
@@ -58,15 +53,13 @@ proc port_label {net rect} {
     label $net c metal2
 }
 
-if {[catch {
-    package require arkos
-
+write_layout $root $cell {
     # both OTAs, drawn as their own cells by the primitive
     set drawn [dict create]
     dict for {ota nets} $otas {
         cellname create $ota
         load $ota
-        set result [arkos::ota -sizes [sizes_of [file join $root cells $ota sizes.tcl]]]
+        set result [arkos::ota -sizes [read_cell_sizes [file join $root cells $ota sizes.tcl]]]
         set ports [dict get $result ports]
         if {[lsort [dict keys $ports]] ne [lsort [dict keys $nets]]} {
             error "$ota: ports [dict keys $ports], expected [dict keys $nets]"
@@ -195,13 +188,4 @@ if {[catch {
     set bbox [arkos::snapped [list 0 0 $right_edge $top]]
     set area [expr {[arkos::width_of $bbox] * [arkos::height_of $bbox]}]
     puts "$cell: [join $bbox] um, [format %.1f $area] um2"
-
-    set output [file join $root build layout]
-    file mkdir $output
-    gds write [file join $output $cell.gds]
-    save [file join $output $cell.mag]
-} message]} {
-    puts stderr "$cell: $message\n$::errorInfo"
-    exit 1
 }
-quit -noprompt
