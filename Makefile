@@ -106,7 +106,7 @@ antenna: layout
 signoff: layout netlist benches guardring antenna
 	@$(call stage,signoff,$(SIGNOFF))
 
-# design-centre study, outside CI: doc/study/results.json and the plots, about 10 minutes
+# design-centre study, outside CI: doc/study/results.json and the plots
 study:
 	@$(call stage,study,$(PYTHON) model/study.py)
 
