@@ -6,11 +6,11 @@ design work by reviewers who had only the requirements and the design plan, and 
 sections after Findings). Each finding below was shown with a concrete failing case. The fix was taken into the
 design plan, and the finding is covered only when the named test or run exists and passes. Until then its status
 is open, with the stage that adds the test or run (Oscillator, section Build stages). The failing cases of R1 to
-R13, of the third review's findings and of S1 to S8 quote those reviews' own probes and hand estimates. Every
-measured figure of this project below (the offsets of case 1 and S1, and the figures in the Fix, Test and Status
-columns) comes from ``signoff run signoff/arkos.toml`` at commit 2e3f230 on 2026-12-24 on the extracted
-netlists, or from the crossings run on such netlists, both given in Transconductors, sections Measured figures and
-Crossings. The offsets were first measured at commit 98f4210 and that run gave the same values.
+R13, of the third review's findings, of S1 to S8 and of M1 to M11 quote those reviews' own probes and hand
+estimates. Every measured figure of this project below (the offsets of case 1 and S1, and the figures in the Fix,
+Test and Status columns) comes from ``signoff run signoff/arkos.toml`` at commit 2e3f230 on 2026-12-24 on the
+extracted netlists, or from the crossings run on such netlists, both given in Transconductors, sections Measured
+figures and Crossings. The offsets were first measured at commit 98f4210 and that run gave the same values.
 
 Findings
 --------
@@ -386,3 +386,186 @@ s = -0.09 to 0.08 kept the double scroll and left s within 0.019 (Study, section
 third was run on ``arkos_nres`` with one of the four inp units of OTA A removed. It failed the asymmetry row
 with 35.1 mV at ``sf_hot`` in the sign-off run at e10b9d9, and the offset of OTA A was 10.3 mV at ``tt`` on a
 patched copy (Negative resistor, section Fault).
+
+Review of matching, parasitics and the changes after the probes
+---------------------------------------------------------------
+
+After the sign-off of the negative resistor at commit 4b0d6b0, probes with the kit's models measured the
+gyrator's ratio, the tank's Q, the servo's leakage and the capacitance on v1, and the design plan took in what
+followed from them. One reviewer, who had only the requirements and the changed design plan, then tried to break
+those additions by hand calculation and by single-device ngspice runs at ``tt``, ``ss_cold`` and ``ff_hot`` (M1
+to M5). Two probes came next. One simulated the fix of M1, and the other ran the centre at transistor level (M6).
+The design plan's changes after the probes went to a further reviewer with the same documents, who worked them by
+hand and with single-device and single-stage runs (M7 to M11).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 24 7 24 21 10
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - M1. A mirror matched to its share of the gyrator ratio lags more than the Q allows.
+     - At a fixed current the pole of a mirror falls with the square of its mismatch. An lvt mirror at 0.57 %
+       current mismatch (the 0.4 % share) needs about W 33 um by L 16 um and lags 51 mrad at ``tt`` and 65 mrad
+       at ``ss_cold`` at the 51 kHz resonance, where the present units lag 2.2 mrad and 3.1 mrad. In strong
+       inversion at L 20 um the lag is still 21 mrad to 25 mrad. With Q = 22.4 at ``ss_cold`` only about 5 mrad
+       of loop lag is left, and the 1.41 um resistor units still contribute 0.51 %, so the shares do not close
+       either. The probe of the fix (schematic netlist, 30 samples, 2.85 um resistor units, 10.0 uA) gave a
+       ratio sigma of 0.80 % at ``tt``, 1.04 % at ``ss_cold`` and 0.62 % at ``ff_hot`` with half the lag, but
+       the 5 % range dropped from 164 mV to 194 mV down to 64 mV to 83 mV. At 19.8 uA, beyond the 14 uA of OTA
+       G's current row, the range recovered only to 140 mV and the gain at ``ss_cold`` fell to 101, under the
+       gain row of 130.
+     - serious
+     - OTA G takes its output from a single folded branch within its 14 uA. The NMOS devices become DC sinks
+       outside the signal path, and their mismatch turns into an offset current that the servo cancels. The
+       degeneration units are widened to a 0.3 % share. After the probe this is only the first candidate, and
+       the cell must meet ratio, range, gain and current at once. The second candidate sets gm by local
+       feedback.
+     - The gm-sigma row and the row of phase at resonance of OTA G at every corner, and the Q and loop-phase
+       rows of the ``gyrator`` testbench at ``ss_cold``. If neither candidate closes, the ratio row is listed
+       with its best figure.
+     - open, stage 3
+   * - M2. Circuits under the MIM array break capm.10, which no sign-off deck checks.
+     - The foundry rule capm.10 forbids a capm edge across nwell, diff, tap, poly, li1 or met1. The kit's full
+       KLayout deck flags such an edge under a plate, but neither the deck that sign-off runs nor Magic's rules
+       implement it. With 16 um plates on an 18 um pitch, the rings, native units, wells and met1 routes of a
+       70 um OTA placed under the array would cross plate edges, and sign-off would still pass. Without that
+       placement the area estimate of 168,000 um2 to 173,000 um2 remains above the 150,000 um2 budget.
+     - serious
+     - Only met2 and higher layers run under the array. The area is recovered by larger units for C2 and C3
+       inside one shared dummy ring, by the OTAs in one guarded row with shared ring walls and, if that is not
+       enough, by scaling every gm and capacitor down together. capm.10 is added to the project's own deck,
+       with a ``tool:`` row in ``signoff/pending``.
+     - The project's capm.10 deck on every layout with a MIM plate, and the ``area`` row.
+     - open, stages 3 and 4
+   * - M3. The supply allocations exceed their own total even before the loss transconductor.
+     - Six OTAs at 14 uA with 14 uA for the bias and 10 uA for the servo draw 108 uA at ``tt``, above the
+       98 uA that follows from 160 uA at ``ff_hot``, and 177 uA at ``ff_hot``. A seventh OTA of the G type as
+       the loss raises ``ff_hot`` to 200 uA, the specification's limit, with no margin left.
+     - moderate
+     - Allocations that total 72 uA at ``tt``: 5 uA for OTA A and B, 6 uA for each R, 14 uA for each G as its
+       existing current row holds, 3 uA for the loss transconductor at a quarter of G's tail, 14 uA for the
+       bias and 10 uA for the servo. Each cell's testbench has a supply-current row against its allocation.
+     - The supply-current row of every cell's testbench, and ``orbit.idd_ua`` at ``ff_hot``.
+     - open, stages 3 and 4
+   * - M4. C1 is drawn from the ``nres`` testbench, which sees only part of the load on v1.
+     - v1 also carries the port of the floating resistor, the servo's sense input and correction output, the
+       reset switch and the route to C1. These add about 0.25 pF to 0.45 pF on the schematic, or 0.4 pF to
+       0.7 pF at the extraction ratio of 1.63 seen in the ``nres`` testbench. On a C1 of about 4 pF that leaves
+       alpha 9 % to 15 % low, and the model lost every hot-corner sample with alpha 17 % low. A drawn C1 of
+       about 2.3 pF in 0.5 pF units also changes in steps of 12 %.
+     - serious
+     - C1 is drawn from the sum of the measured port capacitances of every cell on v1 and of the route. Alpha
+       becomes a row, measured by an AC run of the extracted ``arkos_chua`` at every corner. The unit of C1
+       moves alpha by at most 2 %, and the number of C2 units trims it.
+     - The study's capacitance table, the alpha row of ``arkos_chua``, and the ``orbit`` testbench at
+       ``ff_hot`` and ``sf_hot``.
+     - the design-centre study draws C1 from the capacitance that the ``nres`` testbench measures at each
+       corner plus estimates of the other cells on v1 (Study, section Capacitances); open for the alpha row of
+       ``arkos_chua``, stage 4
+   * - M5. Regular-threshold switches on Cs do not conduct at ``ss_cold``, and no requirement names them.
+     - A transmission gate of ``nfet_01v8`` and ``pfet_01v8`` at W 1 um and L 1 um, at ``ss``, -40 C and
+       1.14 V, measured 0.74 Mohm at 0.45 V, 219 Mohm at 0.6 V and 3.7 Gohm at 0.75 V. It is therefore open
+       where Cs sits near vgnd. The fast mode then has hundreds of Mohm in series with its zero resistor, the
+       auto-zero does not settle, and v1 is released with s uncancelled (sigma 0.36).
+     - serious
+     - Lvt switches of L 1 um or longer in a T arrangement, whose middle node is held by a follower at the
+       voltage of Cs while the switch is open, sized for their on-resistance at ``ss_cold`` and 1.14 V. The
+       alternative changes modes by steering currents and has no switch in series with Cs.
+     - The fast-mode time-constant row of the ``servo`` testbench at ``ss_cold`` and 1.14 V with the correction
+       at plus and minus 4 sigma, and its leakage row at ``ff_hot``.
+     - open, stage 3
+   * - M6. The design centre lies on the edge of the double scroll in the circuit.
+     - The second probe ran the built cells at schematic level (``arkos_nres`` and two ``arkos_ota_g``) with
+       ideal R, C1, C2, C3 and loss at the study's values. At ``tt`` the orbit was a double scroll for 15 to 95
+       periods and then settled on the outer cycle (one turn a visit, peak 8.8 E) from every start tried. A C1
+       larger by 0.8 %, a Q of 23.7 or an R larger by 2.5 % gave a double scroll, and the opposite moves did
+       not, while the model placed the nearest edge 3 % away.
+     - serious
+     - The centre is taken from the edges measured on such a deck at every corner, with R tracking gR over the
+       corners. The model is adjusted until its edges agree with the deck's.
+     - The transistor-level orbit testbench with stand-ins and its table of edges against the model, then the
+       ``orbit`` testbench at every corner and over 30 samples.
+     - open, stage 3 (edges) and stage 4 (``orbit`` testbench)
+   * - M7. The reset switches load vgnd with the offset current of every OTA.
+     - While v1, v2 and v3 are held on vgnd, the offset currents of A, B, both R and both G flow into the
+       replica, about 0.21 uA at one sigma with the measured offsets and the study's gm. Through its 1 Mohm
+       they move vgnd by about 0.21 V, three to five times E, and by 0.64 V at 3 sigma. v1 is then released in
+       the outer segment, where the negative resistor draws about 1.6 uA against a correction range of about
+       0.54 uA.
+     - serious
+     - The states are held from a separate copy of vgnd of 10 kohm or less, which is disconnected at release.
+       The release is timed on vgnd itself.
+     - A ``startup`` row for the move of vgnd during the hold at every corner and over 30 samples, with
+       ``release_ok`` judged on the unloaded vgnd.
+     - open, stage 4
+   * - M8. Q cannot be kept between 20 and the circuit's edge over the corners.
+     - The bare gyrator is lossy at ``ss_cold`` (Q 120) and active at ``ff_hot`` (Q of magnitude 169), so its
+       own 1/Q spreads by 0.0142. A loss that follows G adds the same amount at every corner. Between 20 and
+       the edge found at ``tt`` (23.7 kept, 24.9 lost) the window is at most 0.0098 wide in 1/Q, and a loss set
+       for Q = 20.0 at ``ss_cold`` places ``ff_hot`` at 28.0, beyond the edge.
+     - serious
+     - A centre whose double scroll holds from Q = 20 to well beyond the largest corner Q, and the bare
+       gyrator's own 1/Q held within plus and minus 0.0016 at every corner and sample.
+     - The q rows of the ``gyrator`` testbench (the specification's lower row and an upper row at the
+       circuit's edge less a margin), and the transistor-level orbit testbench at every corner.
+     - open. The study's search must hold the double scroll from Q = 20 to past the largest corner Q (Study,
+       section Design centre), and then the lower and upper q rows of the ``gyrator`` testbench and the
+       transistor-level orbit testbench at every corner cover it (stage 3).
+   * - M9. A flipped voltage follower puts a mirror back into the path of OTA G.
+     - The follower's signal current flows in its shunt device, whose gate must stay at high impedance. The
+       output is therefore a copy made by a second device, which is a mirror at full weight in gm. A single
+       follower pair at 51 kHz (native W 10 L 2, 82.2 kohm) lagged 49 mrad at ``tt`` and 62 mrad at
+       ``ss_cold`` with the copy at 0.57 % mismatch, and 14 mrad to 18 mrad at W 20 L 8 with 1.3 % mismatch.
+       gm R was only 0.84 to 0.92, because the body of the native device is on vss.
+     - serious
+     - The follower candidate is dropped. A feedback design takes its output from the drain of the device that
+       carries the resistor current, and its lag is simulated at ``ss_cold`` before it is chosen.
+     - The phase and gm-sigma rows of OTA G at every corner, and the loop phase of the ``gyrator`` testbench.
+     - open, stage 3
+   * - M10. The one-branch OTA G cannot meet range, gain and 14 uA at once.
+     - In the probe of M1 the range grew with current while the gain at ``ss_cold`` fell. At 14 uA the range
+       is about 95 mV against 108 mV on v3, and a gain of 101 gives the tank a 1/Q of about 0.022 from the
+       output conductances, more than twice the window of M8. Larger DC devices do not help, because the PMOS
+       sources have 0.11 V at ``ss_cold`` and 1.14 V.
+     - serious
+     - An output resistance that does not follow the fold current (a regulated cascode, or a source margin that
+       holds at cold) and a gain row of 600 at the cold corners. If the range needs more current, the gyrator's
+       transconductor becomes a new cell with its own rows, fed from the 26 uA left in the allocations, and
+       ``arkos_ota_g`` keeps its rows.
+     - The range, gain and current rows of that cell at every corner, and the q row of the ``gyrator``
+       testbench at ``ss_cold``.
+     - open, stage 3
+   * - M11. The sign-off time does not close with runs of orbit length.
+     - The 35 orbit runs take 30 to 39 minutes of two cores at the reference step. The ``startup`` testbench
+       adds about ten runs of 450 periods, another 8 to 11 minutes, and sign-off already uses 9.1 of its 40
+       minutes. These times were taken on a schematic deck of four OTAs, not on the extracted oscillator.
+     - moderate
+     - ``orbit`` and ``startup`` share one budget of 20 minutes of two cores, timed on the extracted
+       ``arkos_chua`` at the chosen step. The number of orbit samples in CI follows from that budget, and the
+       30-sample run is part of the characterisation outside CI, with its run named.
+     - The elapsed time of each CI stage, with the two testbenches timed together before either enters CI.
+     - open, stage 4
+
+The third round found several points sound. The switch leakage at ``ff_hot`` was 189 pA for a minimum
+``nfet_01v8_lvt``, against 196 pA in the design plan, and 178 nA for a ``pfet_01v8_lvt`` at L 0.35 um. A tail
+near 150 pA serves a sense transconductance of a few nA/V. The xhigh_po model gives the 0.35 um by 7 um unit a
+share of 2.27 %. Splitting the offset holds, because a DC output current does not move the half-slope points,
+and OTA B keeps 254 mV of range against the 231 mV of 3 E at 125 C. A loss transconductor of 0.28 uA/V, whose
+resistor is 43 times longer, follows G's gm within about 3 % over the corners, and 1/Q of about
+1.58 gl/g + 2.2/A - phi reproduces Q of 27.5 at ``tt`` and 22.4 at ``ss_cold``. The hand-over from the auto-zero
+to the slow mode leaves s near 0.006 from the offset of the divider and about 2e-4 from 0.5 fC of charge
+injection on 10 pF. The mis-sized fault of OTA A moves the asymmetry by about 29 mV at 27 C with the offset below
+E.
+
+The fourth round confirmed the allocations (72 uA at ``tt``, and 160 uA at ``ff_hot`` with the bias's factor)
+and the tank at the centre (50.3 kHz, L 0.165 H and Q 27.9 with 0.28 uA/V of loss on 24.4 pF). It also found
+the v3 swing of 107 mV, the matching shares with their sum of 0.47 % and the arithmetic of the orbit times sound.
+The follower has headroom at ``ss_cold`` and 1.14 V, where the hot corners bind instead (+106 mV at ``ff_hot``
+with vgnd at 0.35 V). Over a fourfold range of RK4 steps the classic set kept 83 to 87 side changes, which
+supports the step rule. The state capacitors stay on vss, because a vgnd of 1 Mohm could not carry the current of
+C2, about 2 uA at its peak.
