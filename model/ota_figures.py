@@ -3,6 +3,7 @@ import argparse
 import csv
 import datetime
 import io
+import json
 import math
 import os
 import re
@@ -15,10 +16,13 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 RUN = ROOT / "build" / "signoff" / "arkos"
 OUTPUT = ROOT / "model" / "ota_figures.csv"
+NRES_OUTPUT = ROOT / "model" / "nres_figures.csv"
+CELLS_OUTPUT = ROOT / "model" / "cell_figures.csv"
 CELLS = ["arkos_ota_a", "arkos_ota_b", "arkos_ota_r", "arkos_ota_g"]
+NRES = "arkos_nres"
 CORNERS = ["tt", "ss_cold", "ff_hot", "fs_cold", "sf_hot"]
 SAMPLES = 30
-SAMPLE_LINE = "tt_samples"
+SAMPLE_LINES = [f"{corner}_samples" for corner in CORNERS]
 
 # figures of a corner log; only the edges may be noted as beyond the ramp
 JUDGED = ["gm_us", "range_mv", "gain", "offset_mv", "idd_ua"]
@@ -27,14 +31,21 @@ UNJUDGED = ["gout_ns", "cin_ff", "cout_ff", "phase_mrad", "vgnd_v"]
 
 FIGURE_COLUMNS = ["gm_us", "range_pos_mv", "range_neg_mv", "e_pos_mv", "e_neg_mv", "gain", "gout_ns", "gout_ac_ns",
                   "cin_ff", "cout_ff", "offset_mv", "phase_mrad", "idd_ua", "vgnd_v"]
-OFFSET_COLUMNS = ["offset_mean_mv", "offset_sigma_mv"]
+OFFSET_COLUMNS = ["offset_mean_mv", "offset_sigma_mv", "range_min_mv"]
 COLUMNS = ["cell", "corner"] + FIGURE_COLUMNS + OFFSET_COLUMNS
+
+NRES_FIGURES = ["slope_inner", "slope_outer", "e_pos_mv", "e_neg_mv", "asym_mv", "c_v1_ff", "idd_ua", "vgnd_v"]
+ASYM_COLUMNS = ["asym_mean_mv", "asym_sigma_mv"]
+NRES_COLUMNS = ["corner"] + NRES_FIGURES + ASYM_COLUMNS
+
+# cell figures of report.json, by their names there
+CELL_FIGURES = {"area_um2": "area_um2", "wiring_ff": "wiring_fF"}
+CELL_COLUMNS = ["cell"] + list(CELL_FIGURES)
 
 FIGURE = re.compile(r"^(\w+) = (.*?)\s*$")
 NOTE = re.compile(r"^not measured: (\w+),")
 ERROR = re.compile(r"^error:")
 NUMBER = re.compile(r"[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?")
-SAMPLE = re.compile(r"tt_sample_([1-9][0-9]*)")
 
 
 class FiguresError(Exception):
@@ -93,17 +104,33 @@ def corner_line(log):
     return line
 
 
-def sample_line(folder):
+def sample_logs(folder, corner):
+    """The logs of the mismatch samples at one corner, in the order of their numbers."""
+    pattern = re.compile(rf"{corner}_sample_([1-9][0-9]*)")
     found = {}
     for path in folder.iterdir():
-        match = SAMPLE.fullmatch(path.name)
+        match = pattern.fullmatch(path.name)
         if match and path.is_dir():
             found[int(match.group(1))] = path
     if sorted(found) != list(range(1, SAMPLES + 1)):
-        raise FiguresError(f"{folder}: {len(found)} sample folders at tt "
-                           f"({', '.join(map(str, sorted(found))) or 'none'}), expected tt_sample_1 to tt_sample_{SAMPLES}")
-    offsets = [read_log(found[index] / "run.log", ["offset_mv"])["offset_mv"] for index in sorted(found)]
-    return {"offset_mean_mv": statistics.mean(offsets), "offset_sigma_mv": statistics.stdev(offsets)}
+        raise FiguresError(f"{folder}: {len(found)} sample folders at {corner} "
+                           f"({', '.join(map(str, sorted(found))) or 'none'}), "
+                           f"expected {corner}_sample_1 to {corner}_sample_{SAMPLES}")
+    return [found[index] / "run.log" for index in sorted(found)]
+
+
+def sample_line(folder, corner):
+    figures = [read_log(log, ["offset_mv", "range_mv"]) for log in sample_logs(folder, corner)]
+    offsets = [line["offset_mv"] for line in figures]
+    return {"offset_mean_mv": statistics.mean(offsets), "offset_sigma_mv": statistics.stdev(offsets),
+            "range_min_mv": min(line["range_mv"] for line in figures)}
+
+
+def bench_folder(run, cell):
+    folder = run / "spec" / cell.removeprefix("arkos_")
+    if not folder.is_dir():
+        raise FiguresError(f"cell folder {folder} not found")
+    return folder
 
 
 def collect(run):
@@ -111,12 +138,57 @@ def collect(run):
         raise FiguresError(f"run folder {run} not found")
     lines = []
     for cell in CELLS:
-        folder = run / "spec" / cell.removeprefix("arkos_")
-        if not folder.is_dir():
-            raise FiguresError(f"cell folder {folder} not found")
+        folder = bench_folder(run, cell)
         for corner in CORNERS:
             lines.append({"cell": cell, "corner": corner, **corner_line(folder / corner / "run.log")})
-        lines.append({"cell": cell, "corner": SAMPLE_LINE, **sample_line(folder)})
+        for corner, name in zip(CORNERS, SAMPLE_LINES):
+            lines.append({"cell": cell, "corner": name, **sample_line(folder, corner)})
+    return lines
+
+
+def collect_nres(run):
+    folder = bench_folder(run, NRES)
+    lines = [{"corner": corner, **read_log(folder / corner / "run.log", NRES_FIGURES)} for corner in CORNERS]
+    for corner, name in zip(CORNERS, SAMPLE_LINES):
+        asymmetries = [read_log(log, ["asym_mv"])["asym_mv"] for log in sample_logs(folder, corner)]
+        lines.append({"corner": name, "asym_mean_mv": statistics.mean(asymmetries),
+                      "asym_sigma_mv": statistics.stdev(asymmetries)})
+    return lines
+
+
+def unique_keys(pairs):
+    found = {}
+    for key, value in pairs:
+        if key in found:
+            raise FiguresError(f"{key} given twice")
+        found[key] = value
+    return found
+
+
+def collect_cells(run):
+    report = run / "report.json"
+    if not report.is_file():
+        raise FiguresError(f"{report} not found, the run did not finish")
+    try:
+        content = json.loads(report.read_text(), object_pairs_hook=unique_keys)
+    except (ValueError, FiguresError) as error:
+        raise FiguresError(f"{report}: {error}") from None
+    figures = content.get("figures") if isinstance(content, dict) else None
+    if not isinstance(figures, dict):
+        raise FiguresError(f"{report}: no figures")
+    lines = []
+    for cell in CELLS + [NRES]:
+        line = {"cell": cell}
+        for column, name in CELL_FIGURES.items():
+            key = f"{cell}.{name}"
+            if key not in figures:
+                raise FiguresError(f"{report}: {key} missing")
+            value = figures[key]
+            # bool is an int to python, so it is turned away by name
+            if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+                raise FiguresError(f"{report}: {key} is {value!r}, not a number")
+            line[column] = float(value)
+        lines.append(line)
     return lines
 
 
@@ -139,43 +211,67 @@ def run_date(run):
     return datetime.datetime.fromtimestamp(report.stat().st_mtime, datetime.timezone.utc).date().isoformat()
 
 
-def text(lines, commit, date):
+def text(lines, columns, keys, comments, commit, date):
     out = io.StringIO()
     out.write(f"# generated by model/ota_figures.py from the sign-off run at commit {commit} on {date}, "
               "edits are overwritten\n"
-              "# regenerate in a clean checkout of that commit: make all, then python3 model/ota_figures.py\n"
-              f"# one line per cell and corner, and a {SAMPLE_LINE} line per cell with the offset mean and sigma "
-              f"over the {SAMPLES} mismatch samples at tt\n"
-              "# gout_ns is gm_us / gain from the ramps, gout_ac_ns the real part of the output admittance at 100 kHz\n"
-              "# an empty range or half-slope field is beyond the ramp of plus and minus 400 mV\n")
+              "# regenerate in a clean checkout of that commit: make all, then python3 model/ota_figures.py\n")
+    out.writelines(f"# {comment}\n" for comment in comments)
     writer = csv.writer(out, lineterminator="\n")
-    writer.writerow(COLUMNS)
+    writer.writerow(columns)
     for line in lines:
-        writer.writerow([line[name] if name in ("cell", "corner") else
-                         "" if line.get(name) is None else format(line[name], ".6g") for name in COLUMNS])
+        writer.writerow([line[name] if name in keys else
+                         "" if line.get(name) is None else format(line[name], ".6g") for name in columns])
     return out.getvalue()
 
 
-def write(path, content):
-    if not path.parent.is_dir():
-        raise FiguresError(f"output folder {path.parent} not found")
-    handle, temporary = tempfile.mkstemp(dir=path.parent, prefix=f".{path.name}.")
+def ota_text(lines, commit, date):
+    return text(lines, COLUMNS, ("cell", "corner"), [
+        "one line per cell and corner, and per cell a CORNER_samples line for each corner with the offset mean "
+        f"and sigma and the smallest range over the {SAMPLES} mismatch samples at that corner",
+        "gout_ns is gm_us / gain from the ramps, gout_ac_ns the real part of the output admittance at 100 kHz",
+        "an empty range or half-slope field is beyond the ramp of plus and minus 400 mV",
+    ], commit, date)
+
+
+def nres_text(lines, commit, date):
+    return text(lines, NRES_COLUMNS, ("corner",), [
+        "one line per corner from the nres testbench, and a CORNER_samples line for each corner with the mean "
+        f"and sigma of asym_mv over the {SAMPLES} mismatch samples at that corner",
+    ], commit, date)
+
+
+def cells_text(lines, commit, date):
+    return text(lines, CELL_COLUMNS, ("cell",), [
+        "one line per cell with its area and its wiring capacitance summed over every net, from report.json",
+    ], commit, date)
+
+
+def write(outputs):
+    """Write every (path, content) pair, or none of them."""
+    for path, _ in outputs:
+        if not path.parent.is_dir():
+            raise FiguresError(f"output folder {path.parent} not found")
+    staged = []
     try:
-        with os.fdopen(handle, "w") as stream:
-            stream.write(content)
-        os.replace(temporary, path)
-    except BaseException:
-        os.unlink(temporary)
-        raise
+        for path, content in outputs:
+            handle, temporary = tempfile.mkstemp(dir=path.parent, prefix=f".{path.name}.")
+            staged.append((temporary, path))
+            with os.fdopen(handle, "w") as stream:
+                stream.write(content)
+        for temporary, path in list(staged):
+            os.replace(temporary, path)
+            staged.remove((temporary, path))
+    finally:
+        for temporary, _ in staged:
+            os.unlink(temporary)
 
 
-def load(path):
-    """{cell: {corner: {column: float or None}}}; None is beyond the ramp. The tt_samples
-    entry of each cell holds offset_mean_mv and offset_sigma_mv."""
+def rows(path, columns):
+    """(where, {column: field}) for each line of a generated table below its header."""
     path = Path(path)
     if not path.is_file():
         raise FiguresError(f"{path} not found")
-    figures = {}
     header = None
     for index, line in enumerate(path.read_text().splitlines(), 1):
         if not line.strip() or line.startswith("#"):
@@ -183,58 +279,116 @@ def load(path):
         where = f"{path}:{index}"
         row = next(csv.reader([line]))
         if header is None:
-            if row != COLUMNS:
-                raise FiguresError(f"{where}: header is not {','.join(COLUMNS)}")
+            if row != columns:
+                raise FiguresError(f"{where}: header is not {','.join(columns)}")
             header = row
             continue
-        if len(row) != len(COLUMNS):
-            raise FiguresError(f"{where}: {len(row)} fields, expected {len(COLUMNS)}")
-        fields = dict(zip(COLUMNS, row))
+        if len(row) != len(columns):
+            raise FiguresError(f"{where}: {len(row)} fields, expected {len(columns)}")
+        yield where, dict(zip(columns, row))
+    if header is None:
+        raise FiguresError(f"{path}: no header")
+
+
+def values(fields, names, where, kind, blank=()):
+    figures = {}
+    for name, field in fields.items():
+        if name not in names:
+            if field:
+                raise FiguresError(f"{where}: {name} is set on a {kind} line")
+        elif field:
+            figures[name] = number(field, f"{where}: {name}")
+        elif name in blank:
+            figures[name] = None
+        else:
+            raise FiguresError(f"{where}: {name} is empty")
+    return figures
+
+
+def load(path):
+    """{cell: {corner: {column: float or None}}}; None is beyond the ramp. The CORNER_samples
+    entries of each cell hold offset_mean_mv, offset_sigma_mv and range_min_mv."""
+    figures = {}
+    for where, fields in rows(path, COLUMNS):
         cell, corner = fields.pop("cell"), fields.pop("corner")
         if cell not in CELLS:
             raise FiguresError(f"{where}: unknown cell {cell!r}")
-        if corner not in CORNERS + [SAMPLE_LINE]:
+        if corner not in CORNERS + SAMPLE_LINES:
             raise FiguresError(f"{where}: unknown corner {corner!r}")
         if corner in figures.get(cell, {}):
             raise FiguresError(f"{where}: second line for {cell} {corner}")
-        names = OFFSET_COLUMNS if corner == SAMPLE_LINE else FIGURE_COLUMNS
-        values = {}
-        for name, field in fields.items():
-            if name not in names:
-                if field:
-                    raise FiguresError(f"{where}: {name} is set on a {corner} line")
-            elif field:
-                values[name] = number(field, f"{where}: {name}")
-            elif name in EDGES:
-                values[name] = None
-            else:
-                raise FiguresError(f"{where}: {name} is empty")
-        figures.setdefault(cell, {})[corner] = values
-    if header is None:
-        raise FiguresError(f"{path}: no header")
+        names = OFFSET_COLUMNS if corner in SAMPLE_LINES else FIGURE_COLUMNS
+        figures.setdefault(cell, {})[corner] = values(fields, names, where, corner, EDGES)
     for cell in CELLS:
-        missing = [corner for corner in CORNERS + [SAMPLE_LINE] if corner not in figures.get(cell, {})]
+        missing = [corner for corner in CORNERS + SAMPLE_LINES if corner not in figures.get(cell, {})]
         if missing:
             raise FiguresError(f"{path}: no line for {cell} {', '.join(missing)}")
     return figures
 
 
+def load_nres(path):
+    """{corner: {column: float}}; the CORNER_samples entries hold asym_mean_mv and asym_sigma_mv."""
+    figures = {}
+    for where, fields in rows(path, NRES_COLUMNS):
+        corner = fields.pop("corner")
+        if corner not in CORNERS + SAMPLE_LINES:
+            raise FiguresError(f"{where}: unknown corner {corner!r}")
+        if corner in figures:
+            raise FiguresError(f"{where}: second line for {corner}")
+        names = ASYM_COLUMNS if corner in SAMPLE_LINES else NRES_FIGURES
+        figures[corner] = values(fields, names, where, corner)
+    missing = [corner for corner in CORNERS + SAMPLE_LINES if corner not in figures]
+    if missing:
+        raise FiguresError(f"{path}: no line for {', '.join(missing)}")
+    return figures
+
+
+def load_cells(path):
+    """{cell: {column: float}} with area_um2 and wiring_ff of the OTA cells and the negative resistor."""
+    figures = {}
+    for where, fields in rows(path, CELL_COLUMNS):
+        cell = fields.pop("cell")
+        if cell not in CELLS + [NRES]:
+            raise FiguresError(f"{where}: unknown cell {cell!r}")
+        if cell in figures:
+            raise FiguresError(f"{where}: second line for {cell}")
+        figures[cell] = values(fields, CELL_FIGURES, where, cell)
+    missing = [cell for cell in CELLS + [NRES] if cell not in figures]
+    if missing:
+        raise FiguresError(f"{path}: no line for {', '.join(missing)}")
+    return figures
+
+
 def main(arguments=None):
-    parser = argparse.ArgumentParser(description="OTA figures of a sign-off run for the numpy model")
+    parser = argparse.ArgumentParser(description="OTA, negative resistor and cell figures of a sign-off run "
+                                                 "for the numpy model")
     parser.add_argument("run", nargs="?", type=Path, default=RUN, help=f"sign-off run folder (default {RUN})")
-    parser.add_argument("--output", type=Path, default=OUTPUT, help=f"CSV written (default {OUTPUT})")
+    parser.add_argument("--output", type=Path, default=OUTPUT, help=f"OTA CSV written (default {OUTPUT})")
+    parser.add_argument("--nres-output", type=Path, default=NRES_OUTPUT,
+                        help=f"negative resistor CSV written (default {NRES_OUTPUT})")
+    parser.add_argument("--cells-output", type=Path, default=CELLS_OUTPUT,
+                        help=f"cell area and wiring CSV written (default {CELLS_OUTPUT})")
     parser.add_argument("--commit", help="commit of the run, for a run folder outside its repository")
     options = parser.parse_args(arguments)
+    outputs = [options.output, options.nres_output, options.cells_output]
     try:
+        if len({path.resolve() for path in outputs}) < len(outputs):
+            raise FiguresError("the three outputs must be different files")
         lines = collect(options.run)
+        nres = collect_nres(options.run)
+        cells = collect_cells(options.run)
         if options.commit is not None and not re.fullmatch(r"[0-9a-f]{7,40}", options.commit):
             raise FiguresError(f"commit {options.commit!r} is not a hash")
         commit = options.commit or run_commit(options.run)
-        write(options.output, text(lines, commit, run_date(options.run)))
+        date = run_date(options.run)
+        write([(options.output, ota_text(lines, commit, date)),
+               (options.nres_output, nres_text(nres, commit, date)),
+               (options.cells_output, cells_text(cells, commit, date))])
     except FiguresError as error:
         print(f"ota_figures: {error}", file=sys.stderr)
         return 2
-    print(f"wrote {options.output}")
+    for path in outputs:
+        print(f"wrote {path}")
     return 0
 
 
