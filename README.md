@@ -101,7 +101,7 @@ The numpy model of the oscillator is in `model/`. It needs the Python packages o
 |---|---|
 | `python3 model/normalise.py` | alpha, beta, a and b from the paper's Table I; with `--centre ALPHA BETA A B` and the circuit options, the circuit values of a centre |
 | `python3 model/classify.py TRACE.csv --breakpoint E` | the double-scroll verdict of an orbit with the counts behind it; TRACE.csv holds time and v1 - vgnd with one header line, E is in the unit of the second column |
-| `python3 model/ota_figures.py` | `model/ota_figures.csv` from the sign-off run in `build/signoff/arkos`, the OTA figures that the study reads |
+| `python3 model/ota_figures.py` | `model/ota_figures.csv` (the OTA figures that the study reads), `model/nres_figures.csv` and `model/cell_figures.csv` from the sign-off run in `build/signoff/arkos` |
 | `python3 model/study.py` | the study that `make study` runs |
 
 `classify.py` exits 0 with either verdict, and with its own status for each kind of bad input (listed by `--help`): a missing file, no samples, a row without two columns, a value that is not a number or not finite, time not strictly increasing, fewer than 200 samples, or a breakpoint that is not positive.
