@@ -14,6 +14,7 @@ FIGURE = re.compile(rf"^\s*({NAME})\s*=\s*(.*?)\s*$")
 NUMBER = re.compile(r"[-+]?(?:(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?|nan|inf)", re.I)
 UNMEASURED = (re.compile(rf"^\s*not measured:\s*({NAME})\s*(?:,\s*(.*?))?\s*$"),
               re.compile(rf"^\s*error:\s*({NAME})\s+not measured\b[\s,]*(.*?)\s*$"))
+FAILED = re.compile(r"^\s*(Error|Fatal)\b|simulation\(s\) aborted|Timestep too small", re.M)
 GM_BAND = (0.9, 1.1)
 SIGMA_BAND = (0.67, 1.5)
 SLOPE_BAND = (0.85, 1.15)
@@ -116,10 +117,15 @@ def mismatch_coefficients(models):
     return coefficients
 
 
-def simdeck(bench, corner="tt"):
-    run = subprocess.run(["make", "-s", "simdeck", f"BENCH={bench}", f"CORNER={corner}"],
-                         cwd=ROOT, capture_output=True, text=True)
-    deck = ROOT / "build" / "sim" / f"{bench}_{corner}" / "deck.spice"
+def simdeck(bench, corner="tt", netlists=None, folder=None):
+    """The fallback deck of a bench at a corner; netlists replace the schematic netlists of the cells."""
+    arguments = [f"BENCH={bench}", f"CORNER={corner}"]
+    if netlists is not None:
+        arguments.append("SIM_NETLISTS=" + " ".join(str(path) for path in netlists))
+    if folder is not None:
+        arguments.append(f"SIM_DIR={folder}")
+    run = subprocess.run(["make", "-s", "simdeck", *arguments], cwd=ROOT, capture_output=True, text=True)
+    deck = Path(folder or ROOT / "build" / "sim" / f"{bench}_{corner}") / "deck.spice"
     if run.returncode != 0 or not deck.is_file():
         raise CheckError(f"make simdeck {bench} failed: {run.stdout}{run.stderr}")
     return deck
@@ -135,7 +141,7 @@ def ngspice(deck_text, folder, behavior="hsa"):
     output = run.stdout + run.stderr
     (folder / "run.log").write_text(output)
     values = figures(output)
-    if run.returncode != 0 or re.search(r"^\s*(Error|Fatal)\b|simulation\(s\) aborted|Timestep too small", output, re.M):
+    if run.returncode != 0 or FAILED.search(output):
         reasons = "".join(f", {name} not measured ({reason})" for name, reason in values.unmeasured.items())
         raise CheckError(f"ngspice failed in {folder}{reasons}, see run.log")
     return values

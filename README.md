@@ -83,13 +83,14 @@ Every deck, template and fallback loads the PDK's combined model library, `libs.
 
 The requirements name CACE for the datasheets. CACE is not used in stage 1, and `make sim` is the plain-ngspice fallback. PyPI serves CACE (`pip index versions cace` lists versions up to 2.13.0, and `pip download cace --no-deps` fetched `cace-2.13.0-py3-none-any.whl`), but it is not installed yet.
 
-Three scripts in `benches/` characterise the OTAs beyond the sign-off rows. None of them runs in CI except through the `built` tests. Their results and the runs that made them are in the design notes, chapter Transconductors.
+Four scripts in `benches/` characterise the OTAs beyond the sign-off rows. None of them runs in CI except through the `built` tests. The results of the first three and the runs that made them are in the design notes, chapter Transconductors, and those of `offset_split.py` are in `model/offset_split.csv`.
 
 | Script | Output |
 |---|---|
 | `python3 benches/crosscheck.py all` | gm of `arkos_ota_g` against a hand calculation, offset sigma of `arkos_ota_a` against the Pelgrom estimate, and the slopes, E+ and asymmetry sigma of `arkos_nres` against hand values (`nres`) |
 | `python3 benches/branches.py` | current of each branch of every OTA at the five corners, schematic netlists |
 | `python3 benches/crossings.py --netlists build/signoff/arkos/netlists` | every OTA bench at the four crossings, on the netlists extracted by a sign-off run |
+| `python3 benches/offset_split.py --jobs 4` | offset sigma of every OTA at the five corners over 30 mismatch samples, whole and in two parts (the input pair and degeneration, and every other device), with how far the second part moves the centre of the linear range. It runs on the netlists extracted by the sign-off run in `build/signoff/arkos` and writes `model/offset_split.csv` once every cell and corner has run, also when a check fails. |
 
 Each script exits 0 when its checks hold, 1 when a check fails, and 2 when it cannot run (a missing or garbled figure, file or library section). `make sim` prints every figure and every `not measured:` line of the testbench, and fails when ngspice reports an error, so a figure that a row judges and that cannot be measured fails it (Transconductors, section Figures).
 
