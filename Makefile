@@ -108,7 +108,7 @@ signoff: layout netlist benches guardring antenna
 
 # design-centre study, outside CI: doc/study/results.json and the plots
 study:
-	@$(call stage,study,$(PYTHON) model/study.py)
+	@$(call stage,study,$(PYTHON) model/study.py && $(PYTHON) model/study_tables.py)
 
 # tcltest exits 0 on failed tests, so its summary is read as well
 TCLTEST = mkdir -p build && $(TCLSH) tests/tcl/all.tcl < /dev/null 2>&1 | tee build/tcltest.log; code=$$?; \

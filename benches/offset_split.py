@@ -15,9 +15,9 @@ from pathlib import Path
 from crosscheck import FAILED, ROOT, CheckError, figures, need, ngspice, seeded, simdeck
 
 
-# the table module has this script's name, so it is loaded from its path
+# the table module lies outside the benches, so it is loaded from its path
 def table_module():
-    found = importlib.util.spec_from_file_location("offset_split_table", ROOT / "model" / "offset_split.py")
+    found = importlib.util.spec_from_file_location("split_table", ROOT / "model" / "split_table.py")
     module = importlib.util.module_from_spec(found)
     found.loader.exec_module(module)
     return module

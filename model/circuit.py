@@ -26,9 +26,16 @@ class Ota:
     go: np.ndarray = 0.0
     offset: np.ndarray = 0.0
     tanh: bool = False
+    current_offset: np.ndarray = 0.0
 
     def current(self, vin):
+        """offset is the part of the input offset that shifts the window (pair and degeneration),
+        current_offset the part that is a current at the output (sources and mirror), referred to
+        the input"""
         u = vin - self.offset
+        return self.window(u) - self.gm * self.current_offset
+
+    def window(self, u):
         if self.tanh:
             # knee_pos is the half-slope point of the weak-inversion pair
             scale = self.knee_pos / TANH_HALF
@@ -39,6 +46,10 @@ class Ota:
         scale = np.where(u >= 0, self.knee_pos, self.knee_neg) / unit
         ratio = np.abs(u) / scale
         return self.gm * u / (1 + ratio ** self.sharpness) ** (1 / self.sharpness)
+
+    @property
+    def total_offset(self):
+        return np.asarray(self.offset) + np.asarray(self.current_offset)
 
     def replace(self, **changes):
         return dataclasses.replace(self, **changes)
@@ -93,7 +104,7 @@ def currents(circuit, x, y, w):
     otas = circuit.otas
     a = otas["A"]
     if np.all(np.isinf(a.sharpness)) and not a.tanh:
-        current_a = hard_clip((x - a.offset) / a.knee_pos, a.gm * a.knee_pos)
+        current_a = hard_clip((x - a.offset) / a.knee_pos, a.gm * a.knee_pos) - a.gm * a.current_offset
     else:
         current_a = a.current(x)
     node1 = (current_a + otas["B"].current(x) + otas["R1"].current(y - x)
@@ -158,14 +169,12 @@ def offset_sum(circuit):
     """the constant offset s of the first normalised equation, from the six input offsets"""
     otas = circuit.otas
     b = -otas["B"].gm
-    return (otas["C"].offset - (1 + b) * otas["A"].offset + b * otas["B"].offset
-            - otas["R1"].offset)
+    return (otas["C"].total_offset - (1 + b) * otas["A"].total_offset + b * otas["B"].total_offset
+            - otas["R1"].total_offset)
 
 
-# cell of each OTA and the nodes that its input and output load
+# cell of each OTA
 CELLS = {"A": "a", "B": "b", "R1": "r", "R2": "r", "C": "g", "D": "g"}
-INPUTS = {"v1": ("A", "B", "R1", "R2"), "v2": ("R1", "R2", "C"), "v3": ("D",)}
-OUTPUTS = {"v1": ("A", "B", "R1"), "v2": ("R2", "D"), "v3": ("C",)}
 
 # the degenerated OTAs compress sharply past their linear range; their half-slope
 # points lie 1.4 to 1.5 times beyond it where measured, which this exponent gives
@@ -181,13 +190,12 @@ def breakpoint_mv(figures, corner):
     return (row["e_pos_mv"] - row["e_neg_mv"]) / 2
 
 
-def bounded_circuit(alpha, beta, a, b, ratio, figures, corner, c2_pf, loss=0.0,
-                    external_pf=0.2, compensate="tt", extra_v1_ff=0.0):
+def bounded_circuit(alpha, beta, a, b, ratio, figures, corner, totals_pf, c2_pf, loss=0.0):
     """the circuit at one corner with the measured OTAs; gm targets follow the centre at tt
 
-    Each OTA keeps the gm ratio, gain, ranges and capacitances measured for its cell at the
-    corner. C1, C2 and C3 are drawn smaller by the parasitics measured at the compensating
-    corner, so the centre holds there.
+    Each OTA keeps the gm ratio (corner against tt), gain and ranges measured for its cell at the
+    corner. totals_pf are the capacitances on v1, v2 and v3 at the corner, c2_pf the nominal C2
+    that normalises them, and loss the conductance at v3 besides OTA C's own, over the nominal gR.
     """
     targets = {"A": b - a, "B": -b, "R1": 1.0, "R2": 1.0, "C": ratio, "D": ratio}
     energy = breakpoint_mv(figures, corner)
@@ -203,23 +211,8 @@ def bounded_circuit(alpha, beta, a, b, ratio, figures, corner, c2_pf, loss=0.0,
         high = row["range_pos_mv"] if row["range_pos_mv"] is not None else RAMP_MV
         low = -row["range_neg_mv"] if row["range_neg_mv"] is not None else RAMP_MV
         otas[name] = Ota(gm=gm, knee_pos=high / energy, knee_neg=low / energy, sharpness=SHARPNESS, go=go)
-
-    def parasitic(node, where):
-        total = sum(figures[("arkos_ota_" + CELLS[name], where)]["cin_ff"] for name in INPUTS[node])
-        total += sum(figures[("arkos_ota_" + CELLS[name], where)]["cout_ff"] for name in OUTPUTS[node])
-        return total * 1e-3 + external_pf + (extra_v1_ff * 1e-3 if node == "v1" else 0.0)
-
-    drawn = {
-        "v1": c2_pf / alpha - parasitic("v1", compensate),
-        "v2": c2_pf - parasitic("v2", compensate),
-        "v3": c2_pf * ratio ** 2 / beta - parasitic("v3", compensate),
-    }
-    if min(drawn.values()) <= 0:
-        raise ValueError(f"parasitics exceed a capacitor: {drawn}")
-    c1, c2, c3 = ((drawn[node] + parasitic(node, corner)) / c2_pf for node in ("v1", "v2", "v3"))
-    # the loss at v3 is a transconductor of the G type, so it follows G's gm
-    drift = figures[("arkos_ota_g", corner)]["gm_us"] / figures[("arkos_ota_g", "tt")]["gm_us"]
-    return Circuit(c1=c1, c2=c2, c3=c3, otas=otas, loss=loss * drift), drawn, energy
+    c1, c2, c3 = (totals_pf[node] / c2_pf for node in ("v1", "v2", "v3"))
+    return Circuit(c1=c1, c2=c2, c3=c3, otas=otas, loss=loss), energy
 
 
 def stack(circuits):
@@ -233,7 +226,8 @@ def stack(circuits):
         group = [circuit.otas[name] for circuit in circuits]
         otas[name] = Ota(gm=column(o.gm for o in group), knee_pos=column(o.knee_pos for o in group),
                          knee_neg=column(o.knee_neg for o in group), sharpness=ota.sharpness,
-                         go=column(o.go for o in group), offset=column(o.offset for o in group), tanh=ota.tanh)
+                         go=column(o.go for o in group), offset=column(o.offset for o in group), tanh=ota.tanh,
+                         current_offset=column(o.current_offset for o in group))
     servos = [circuit.servo for circuit in circuits]
     settings = Servo(**{field.name: column(getattr(item, field.name) for item in servos)
                         for field in dataclasses.fields(Servo)})

@@ -21,6 +21,10 @@ DIRECTIONS = {
 STEPS = np.arange(1, 16) / 100
 OFFSETS = np.arange(1, 21) * 0.005
 
+# Q of the inductor, absolute, for the window of each centre
+QUALITIES = np.array([12.0, 14.0, 16.0, 18.0, 20.0, 22.0, 24.0, 27.0, 30.0, 34.0, 38.0, 43.0, 50.0, 60.0,
+                      75.0, 100.0, 150.0, 250.0, np.inf])
+
 # Q0 of the inductor, set by the loss at v3
 QUALITY = 27.5
 
@@ -109,3 +113,40 @@ def scan(centres, steps=STEPS, offsets=OFFSETS, directions=tuple(DIRECTIONS), st
         results.append(Margins(centre, bool(passed[middle]), edges,
                                {key: float(value[middle]) for key, value in swing.items()}))
     return results
+
+
+def window(passed, values, own):
+    """lowest and highest value of the unbroken run of passing values that holds own, or None
+    where own fails; values are sorted and hold own"""
+    index = int(np.flatnonzero(values == own)[0])
+    if not passed[index]:
+        return None
+    low = index
+    while low > 0 and passed[low - 1]:
+        low -= 1
+    high = index
+    while high < values.size - 1 and passed[high + 1]:
+        high += 1
+    return float(values[low]), float(values[high])
+
+
+def quality_window(centres, qualities=QUALITIES, start=orbit.RELEASE):
+    """window of the inductor's Q, at s = 0, around each centre's own Q"""
+    rows, owners = [], []
+    grids = []
+    for number, centre in enumerate(centres):
+        grid = np.unique(np.append(qualities, centre.quality))
+        grids.append(grid)
+        for quality in grid:
+            rows.append((centre.alpha, centre.beta, centre.a, centre.b, quality))
+            owners.append(number)
+    rows = np.array(rows)
+    with np.errstate(divide="ignore"):
+        losses = np.where(np.isinf(rows[:, 4]), 0.0, loss(rows[:, 1], rows[:, 4]))
+    design = rows[:, 1]
+    verdicts, _ = orbit.evaluate(rows[:, 0], rows[:, 1], rows[:, 2], rows[:, 3], 0.0, losses, start=start,
+                                 design_beta=design)
+    passed = orbit.scroll(verdicts)
+    owners = np.array(owners)
+    return [window(passed[owners == number], grids[number], centre.quality)
+            for number, centre in enumerate(centres)]

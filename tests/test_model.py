@@ -208,3 +208,50 @@ def test_evaluate_classifies_a_known_orbit():
     assert verdicts[0] is not None and verdicts[0].double_scroll
     assert verdicts[1] is not None and not verdicts[1].double_scroll
     assert 2.0 < swing["x"][0] < 4.0
+
+
+# window and current parts of an offset
+
+def test_current_part_moves_the_zero_but_not_the_window():
+    ota = model.Ota(gm=2.0, knee_pos=0.2, knee_neg=0.2, offset=0.1, current_offset=0.05)
+    inputs = np.linspace(-0.5, 0.7, 12001)
+    current = ota.current(inputs)
+    assert inputs[np.argmin(np.abs(current))] == pytest.approx(0.15, abs=1e-3)
+    # the slope falls 5 % at the knees, 0.2 either side of the window's own offset
+    slope = np.gradient(current, inputs)
+    inside = inputs[slope >= 0.95 * 2.0]
+    assert inside.min() == pytest.approx(-0.1, abs=1e-3)
+    assert inside.max() == pytest.approx(0.3, abs=1e-3)
+
+
+def test_offset_sum_counts_both_parts():
+    alpha, beta, a, b = CENTRE
+    circuit = model.ideal_circuit(alpha, beta, a, b)
+    split = dict(circuit.otas)
+    split["R1"] = split["R1"].replace(offset=0.01, current_offset=0.02)
+    whole = dict(circuit.otas)
+    whole["R1"] = whole["R1"].replace(offset=0.03)
+    assert model.offset_sum(circuit.replace(otas=split)) == pytest.approx(model.offset_sum(circuit.replace(otas=whole)))
+
+
+def test_hard_clip_keeps_the_current_part():
+    alpha, beta, a, b = CENTRE
+    circuit = model.ideal_circuit(alpha, beta, a, b)
+    otas = dict(circuit.otas)
+    otas["A"] = otas["A"].replace(current_offset=0.02)
+    node1, _, _ = model.currents(circuit.replace(otas=otas), np.array([5.0]), np.array([0.0]), np.array([0.0]))
+    plain, _, _ = model.currents(circuit, np.array([5.0]), np.array([0.0]), np.array([0.0]))
+    assert node1 - plain == pytest.approx(-otas["A"].gm * 0.02)
+
+
+# window of the inductor's Q
+
+@pytest.mark.parametrize("passed, expected", [
+    ([True, True, True, False, True], (1.0, 3.0)),
+    ([False, True, True, True, True], (2.0, 5.0)),
+    ([True, False, True, True, False], (3.0, 4.0)),
+    ([True, True, False, True, True], None),
+])
+def test_window_is_the_unbroken_run_around_the_own_value(passed, expected):
+    values = np.array([1.0, 2.0, 3.0, 4.0, 5.0])
+    assert region.window(np.array(passed), values, 3.0) == expected
