@@ -260,16 +260,24 @@ def servo_setting(design, figures, split):
     return gain, correction_range_ua(design, split, figures)
 
 
+def quality_holds(window, qualities):
+    """the double scroll holds from the specification's Q to past the largest corner Q by the margin"""
+    return window is not None and window[0] <= QUALITY_SPEC and window[1] >= QUALITY_MARGIN * max(qualities.values())
+
+
 def robust(finalists, figures, split, count=ROBUST):
-    """the first finalists by distance left after the corners, each with the auto-zero Monte Carlo at
-    every corner, ordered by the samples kept and then by the distance left"""
+    """the first finalists by distance left after the corners, each with its window of Q and the auto-zero
+    Monte Carlo at every corner; those whose window holds come first, then by samples kept and distance left"""
+    chosen = finalists[:count]
+    windows = region.quality_window([candidate.design.centre for candidate in chosen])
     checked = []
-    for candidate in finalists[:count]:
+    for candidate, window in zip(chosen, windows):
         gain, correction = servo_setting(candidate.design, figures, split)
         outcomes = monte_carlo(candidate.design, figures, split, gain, correction, cases=("autozero",))
         kept = {corner: int(outcomes[corner]["autozero"].scroll.sum()) for corner in CORNERS}
-        checked.append((candidate, gain, kept))
-    return sorted(checked, key=lambda item: (-sum(item[2].values()), -item[0].left))
+        checked.append((candidate, gain, kept, window))
+    return sorted(checked, key=lambda item: (not quality_holds(item[3], item[0].design.quality),
+                                             -sum(item[2].values()), -item[0].left))
 
 
 def leakage_sweep(design, figures, split, gain, correction_ua, servo_gm, corner="ff_hot", count=SAMPLES, seed=SEED):
@@ -812,14 +820,17 @@ def run(inputs, output, stamp):
                              "edges": item.margins.edges, "swing": item.margins.swing,
                              "quality": item.design.quality} for item in finalists]
     results["finalist monte carlo"] = [{"centre": item.margins.centre, "left": item.left, "detector gain": gain,
-                                        "autozero kept": kept} for item, gain, kept in checked]
-    print(f"finalists: {[(item.margins.centre.label(), sum(kept.values())) for item, _, kept in checked]}")
+                                        "autozero kept": kept, "quality window": window,
+                                        "largest corner quality": max(item.design.quality.values()),
+                                        "quality holds": quality_holds(window, item.design.quality)}
+                                       for item, gain, kept, window in checked]
+    print(f"finalists: {[(item.margins.centre.label(), sum(kept.values()), window) for item, _, kept, window in checked]}")
     references = region.scan(list(REFERENCES.values()), directions=DIRECTIONS)
     results["references"] = {name: {"centre": result.centre, "scroll": result.scroll, "smallest": result.smallest,
                                     "edges": result.edges, "swing": result.swing,
                                     "feasible": feasible(result.swing, limits)}
                              for name, result in zip(REFERENCES, references)}
-    window = region.quality_window([centre])[0]
+    window = checked[0][3]
     largest = max(design.quality.values())
     results["centre"] = {"centre": centre, "smallest": best.margins.smallest, "left after corners": best.left,
                          "limiting": best.margins.limiting(), "edges": best.margins.edges,
@@ -829,7 +840,7 @@ def run(inputs, output, stamp):
         "at tt": centre.quality, "corners": design.quality, "bare gyrator": design.bare,
         "resonance Hz": design.resonance, "loss uA/V": design.gl_us,
         "window": window, "largest corner": largest,
-        "holds": window is not None and window[0] <= QUALITY_SPEC and window[1] >= QUALITY_MARGIN * largest,
+        "holds": quality_holds(window, design.quality),
         "window in 1/Q": None if window is None else (1 / window[1], 1 / window[0]),
         "spread in 1/Q": 1 / min(design.quality.values()) - 1 / largest,
         "bare spread in 1/Q": max(1 / value for value in design.bare.values())

@@ -212,19 +212,26 @@ def test_window_move_of_the_current_part_adds_to_the_window_part(design, figures
 
 
 class Stub:
-    def __init__(self, left):
+    def __init__(self, left, largest=30.0):
         self.left = left
-        self.design = left
+        self.design = self
+        self.quality = {"tt": 27.5, "ff_hot": largest}
+        self.centre = left
+
+
+def fake_windows(windows):
+    return lambda centres: [windows.get(centre, (14.0, 50.0)) for centre in centres]
 
 
 @pytest.mark.parametrize("order", [(0, 1, 2), (2, 1, 0), (1, 2, 0)])
 def test_robust_orders_by_samples_kept_then_distance_left(monkeypatch, order):
     kept = {0.01: 40, 0.02: 55, 0.03: 55}
     monkeypatch.setattr(study, "servo_setting", lambda design, figures, split: (1.0, 0.5))
+    monkeypatch.setattr(study.region, "quality_window", fake_windows({}))
 
     def fake(design, figures, split, gain, correction, cases):
         scroll = np.zeros(30, bool)
-        scroll[:kept[design] // 5] = True
+        scroll[:kept[design.left] // 5] = True
         return {corner: {"autozero": study.servo.Outcome(scroll, *([None] * 6))} for corner in study.CORNERS}
 
     monkeypatch.setattr(study, "monte_carlo", fake)
@@ -232,6 +239,32 @@ def test_robust_orders_by_samples_kept_then_distance_left(monkeypatch, order):
     checked = study.robust([stubs[index] for index in order], None, None)
     assert [item[0].left for item in checked] == [0.03, 0.02, 0.01]
     assert sum(checked[0][2].values()) == 5 * 11
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_robust_puts_a_window_of_q_that_holds_first(monkeypatch, order):
+    monkeypatch.setattr(study, "servo_setting", lambda design, figures, split: (1.0, 0.5))
+    # 0.01 keeps every sample but its window ends at 30, below 1.2 times its largest corner Q of 30
+    monkeypatch.setattr(study.region, "quality_window", fake_windows({0.01: (16.0, 30.0)}))
+
+    def fake(design, figures, split, gain, correction, cases):
+        scroll = np.ones(30, bool) if design.left == 0.01 else np.zeros(30, bool)
+        return {corner: {"autozero": study.servo.Outcome(scroll, *([None] * 6))} for corner in study.CORNERS}
+
+    monkeypatch.setattr(study, "monte_carlo", fake)
+    stubs = [Stub(0.01), Stub(0.002)]
+    checked = study.robust([stubs[index] for index in order], None, None)
+    assert [item[0].left for item in checked] == [0.002, 0.01]
+
+
+@pytest.mark.parametrize("window, largest, holds", [
+    ((20.0, 36.0), 30.0, True),
+    ((20.0, 35.9), 30.0, False),
+    ((20.1, 50.0), 30.0, False),
+    (None, 30.0, False),
+])
+def test_quality_holds_just_past_each_end(window, largest, holds):
+    assert study.quality_holds(window, {"tt": 27.5, "ff_hot": largest, "ss_cold": 22.0}) is holds
 
 
 def test_robust_checks_only_the_first_finalists(monkeypatch):
@@ -243,8 +276,9 @@ def test_robust_checks_only_the_first_finalists(monkeypatch):
         return {corner: {"autozero": study.servo.Outcome(np.ones(30, bool), *([None] * 6))} for corner in study.CORNERS}
 
     monkeypatch.setattr(study, "monte_carlo", fake)
+    monkeypatch.setattr(study.region, "quality_window", fake_windows({}))
     study.robust([Stub(value) for value in (0.05, 0.04, 0.03)], None, None, count=2)
-    assert seen == [0.05, 0.04]
+    assert [design.left for design in seen] == [0.05, 0.04]
 
 
 def test_leakage_in_units_of_s_by_hand(design, figures):
