@@ -436,6 +436,12 @@ def share(deviation, edges, name):
     return float("inf") if room == 0 else abs(deviation) / room
 
 
+def kept_spread(outcome):
+    """3 sigma of the residual s over the samples that kept the double scroll, infinite with fewer than two"""
+    kept = outcome.residual[outcome.scroll]
+    return 3 * float(np.std(kept, ddof=1)) if kept.size > 1 else float("inf")
+
+
 def budget(candidate, outcomes, figures):
     """shares of the distance to the edge taken by the corners, the mismatch after the cancellation
     and the output conductances"""
@@ -451,7 +457,7 @@ def budget(candidate, outcomes, figures):
             rows[corner]["drift"] = drift
             worst = max(worst, max(share(drift[key], edges, key) for key in drift))
     s_room = min(edges["s"])
-    mismatch = {corner: 3 * float(np.std(outcomes[corner]["autozero"].residual)) for corner in outcomes}
+    mismatch = {corner: kept_spread(outcomes[corner]["autozero"]) for corner in outcomes}
     output = max(rows["tt"]["shares"][key] for key in ("a", "b"))
     worst_mismatch = max(mismatch.values())
     return {
@@ -633,6 +639,11 @@ def servo_sweep(design, figures, gain, offsets=np.round(np.arange(-0.09, 0.0801,
             "settle periods": outcome.settle}
 
 
+def rms_kept(residual, scroll):
+    kept = residual[scroll]
+    return float(np.sqrt(np.mean(kept ** 2))) if kept.size else None
+
+
 def time_constants(design, figures, split, gain, correction_ua, periods=(25, 50, 100, 200), count=10, seed=SEED):
     """ripple and residual of the auto-zero and slow servo for longer slow time constants at tt"""
     normal = draws(count, seed)
@@ -649,17 +660,19 @@ def time_constants(design, figures, split, gain, correction_ua, periods=(25, 50,
         part = slice(number * count, (number + 1) * count)
         table[slow] = {"double scroll": int(outcome.scroll[part].sum()), "samples": count,
                        "ripple mV": float(np.median(outcome.ripple[part]) * energy),
-                       "residual s rms": float(np.sqrt(np.mean(outcome.residual[part] ** 2)))}
+                       "residual s rms": rms_kept(outcome.residual[part], outcome.scroll[part])}
     return table
 
 
 def summary(outcomes, energy):
     table = {}
     for case, outcome in outcomes.items():
+        # a sample that left the double scroll has no meaningful residual, so only the kept ones count
+        kept = outcome.residual[outcome.scroll]
         table[case] = {
             "double scroll": int(outcome.scroll.sum()),
-            "residual s rms": float(np.sqrt(np.mean(outcome.residual ** 2))),
-            "residual s worst": float(np.abs(outcome.residual).max()),
+            "residual s rms": float(np.sqrt(np.mean(kept ** 2))) if kept.size else None,
+            "residual s worst": float(np.abs(kept).max()) if kept.size else None,
             "ripple mV": float(np.median(outcome.ripple) * energy),
             "settle periods median": float(np.median(outcome.settle[outcome.scroll])) if outcome.scroll.any() else None,
             "settle periods worst": float(np.max(outcome.settle[outcome.scroll])) if outcome.scroll.any() else None,

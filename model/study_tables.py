@@ -101,8 +101,8 @@ def finalists(results):
 def time_constants(results):
     table = need(results, "slow time constants")
     rows = [(value, f"{need(row, 'double scroll')} of {need(row, 'samples')}", fixed(need(row, "ripple mV"), 2),
-             number(need(row, "residual s rms"), 2)) for value, row in sorted(table.items(), key=lambda item: float(item[0]))]
-    return grid("Slow time constant at ``tt``, auto-zero and servo", ("Periods", "Double scroll", "Ripple mV",
+             optional(row, "residual s rms")) for value, row in sorted(table.items(), key=lambda item: float(item[0]))]
+    return grid("Slow time constant at ``tt``, auto-zero and servo, residual s over the samples kept", ("Periods", "Double scroll", "Ripple mV",
                                                                       "Residual s, rms"), rows)
 
 
@@ -175,9 +175,16 @@ def montecarlo(results):
         for case, label in CASES.items():
             row = need(table, corner, case)
             rows.append((f"``{corner}``", label, f"{need(row, 'double scroll')} of 30",
-                         number(need(row, "residual s rms"), 2), number(need(row, "residual s worst"), 2)))
-    return grid("Monte Carlo of 30 samples at every corner", ("Corner", "Case", "Double scroll",
-                                                              "Residual s, rms", "Residual s, worst"), rows)
+                         optional(row, "residual s rms"), optional(row, "residual s worst")))
+    return grid("Monte Carlo of 30 samples at every corner, residual s over the samples kept",
+                ("Corner", "Case", "Double scroll", "Residual s, rms", "Residual s, worst"), rows)
+
+
+def optional(row, name):
+    """a figure of the kept samples, which is null where no sample was kept"""
+    if name not in row:
+        raise TablesError(f"results have no {name}")
+    return "none kept" if row[name] is None else number(row[name], 2)
 
 
 def sweeps(results):
@@ -203,7 +210,7 @@ def budget(results):
     text = grid("Drift of the normalised parameters from ``tt``", ("Corner",) + PARAMETERS, drift_rows)
     mismatch = need(table, "mismatch 3 sigma s")
     rows = [("corners", number(need(table, "corner share"), 2), "1/3"),
-            ("mismatch after cancellation (3 sigma of s, worst "
+            ("mismatch after cancellation (3 sigma of the residual s of the kept samples, worst "
              f"{number(max(need(mismatch, corner) for corner in CORNERS), 2)})",
              number(need(table, "mismatch share"), 2), "1/3"),
             ("output conductances at ``tt``", number(need(table, "output conductance share at tt"), 2), "1/6")]

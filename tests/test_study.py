@@ -365,11 +365,31 @@ def test_budget_takes_the_worst_corner(corners):
     candidate = study.Candidate(margins, None, drifts, 0.0)
 
     class Outcome:
-        def __init__(self, residual):
+        def __init__(self, residual, scroll):
             self.residual = np.array(residual)
+            self.scroll = np.array(scroll)
 
-    outcomes = {"tt": {"autozero": Outcome([0.01, -0.01])}, "ss_cold": {"autozero": Outcome([0.02, -0.02])}}
+    # the escaped sample at tt with a residual of 4 is left out
+    outcomes = {"tt": {"autozero": Outcome([0.01, -0.01, 4.0], [True, True, False])},
+                "ss_cold": {"autozero": Outcome([0.02, -0.02], [True, True])}}
     table = study.budget(candidate, outcomes, None)
     # -0.02 on a side of 0.04 takes half, +0.02 on a side of 0.08 a quarter
     assert table["corner share"] == pytest.approx(0.5)
-    assert table["mismatch share"] == pytest.approx(3 * 0.02 / 0.05)
+    # sample sigma of 0.02 and -0.02 is 0.02828, on the smaller side of s, 0.05
+    assert table["mismatch share"] == pytest.approx(3 * 0.028284 / 0.05, rel=1e-4)
+
+
+def test_kept_spread_leaves_out_the_escaped_samples():
+    outcome = study.servo.Outcome(np.array([True, True, False]), np.array([0.1, -0.1, 5.0]), *([None] * 5))
+    # sample sigma of 0.1 and -0.1 is 0.1414
+    assert study.kept_spread(outcome) == pytest.approx(3 * 0.141421, rel=1e-5)
+
+
+def test_kept_spread_of_one_kept_sample_is_unbounded():
+    outcome = study.servo.Outcome(np.array([False, True, False]), np.array([0.1, -0.1, 5.0]), *([None] * 5))
+    assert study.kept_spread(outcome) == float("inf")
+
+
+def test_rms_of_no_kept_sample_is_null():
+    assert study.rms_kept(np.array([0.3, 0.4]), np.array([False, False])) is None
+    assert study.rms_kept(np.array([0.3, 0.4]), np.array([True, True])) == pytest.approx(0.353553, rel=1e-5)
