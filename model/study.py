@@ -599,16 +599,22 @@ def hold_check(base, centre, gain, sense):
 
 
 def corner_runs(design, figures, gain):
-    circuits, energies = [], []
+    """each corner released after the auto-zero with one sigma of the stand-in sense offset, and opened
+    from the release point with no offset and no servo"""
+    circuits, energies, opened = [], [], []
     for corner in CORNERS:
         circuit, energy = designs.corner_circuit(design, figures, corner)
         # a sense offset of one sigma of the stand-in moves the release point off the equilibrium
         circuits.append(with_servo(circuit, design.centre, gain, sense_offset=sense_sigma(figures, corner) / energy))
+        opened.append(with_servo(circuit, design.centre, gain))
         energies.append(energy)
     outcome = servo.release(model.stack(circuits), design.centre.beta, 0.0, "autozero")
+    released = servo.release(model.stack(opened), design.centre.beta, 0.0, "none")
     return {corner: {"E mV": energy, "double scroll": bool(scroll),
-                     "verdict": describe(verdict, float("nan")).split(", peak")[0]}
-            for corner, energy, scroll, verdict in zip(CORNERS, energies, outcome.scroll, outcome.verdicts)}
+                     "verdict": describe(verdict, float("nan")).split(", peak")[0],
+                     "open from the release": describe(free, float("nan")).split(", peak")[0]}
+            for corner, energy, scroll, verdict, free in zip(CORNERS, energies, outcome.scroll, outcome.verdicts,
+                                                             released.verdicts)}
 
 
 def basin(design, figures):
