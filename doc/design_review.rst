@@ -71,9 +71,10 @@ Findings
        it finds.
      - The study's report, and a row that needs ``orbit.double_scroll`` = 1 in each of 30 mismatch samples at
        ``tt``.
-     - The study scans s and the joint directions and derives the offset targets (``make study`` at 6863494,
-       Study, sections Design centre and Targets). The offsets of B, R and G miss those targets and are
-       listed. Open for the orbit row, stage 4.
+     - The study scans s and the joint directions (``make study`` at 064aea8, Study, section Design centre).
+       The offsets are split into a window part and a current part, and the range rows of OTA B, R and G hold
+       each mismatch sample's range against the swing (Study, sections Offsets and Targets). Open for the
+       orbit row, stage 4.
    * - R6. The floating resistor's output conductances were left out of the mapping.
      - Each resistor OTA loads v1 or v2 with its output conductance, which shifts a and b by h = R go. With
        h = 0.04 the classic set fell to a single scroll.
@@ -301,9 +302,10 @@ S5 come from the cells, S6 to S8 from the change.
        follow from the servo's range and the state swings.
      - The design-centre study's Monte Carlo with and without cancellation, the ``servo`` testbench, and the
        row that needs ``orbit.double_scroll`` = 1 in each of 30 mismatch samples at ``tt``.
-     - covered in the model by ``make study`` at 6863494 (Study, section Offset cancellation: 2, 6 and 30
-       of 30 samples double scroll without cancellation, with the slow servo alone, and with the auto-zero
-       and servo). Open for the circuit, stages 3 and 4.
+     - covered in the model by ``make study`` at 064aea8 at all five corners, 30 samples each, without
+       cancellation, with the slow servo alone and with the auto-zero and servo (Study, section Offset
+       cancellation). The auto-zero does not keep every sample at any corner but ``ff_hot`` (listed under
+       the study's budget). Open for the circuit, stages 3 and 4.
    * - S2. The gyrator OTAs set the inductor's loss themselves.
      - With 1/Q about 4.2/A - phi, the gains of OTA G (167 at ``ss_cold``, about 700 at the hot corners) and
        12 mrad to 18 mrad of loop lag make the port active at ``tt`` and at both hot corners without the loss
@@ -328,10 +330,10 @@ S5 come from the cells, S6 to S8 from the change.
      - C1 is drawn smaller by the measured total, and the ``nres`` testbench reports the total capacitance on
        v1.
      - That figure of the ``nres`` testbench, and the model agreement study.
-     - The study draws C1, C2 and C3 smaller by the capacitances measured on the OTA cells (commit e10b9d9),
-       0.86 pF on v1 with the load (Study, section Targets). The ``nres`` testbench then measured 1021 fF on v1
-       from ``arkos_nres`` alone after extraction (sign-off at e10b9d9), with its wiring and the phase lag of
-       the OTAs, so C1 must be drawn smaller by that figure (listed). Open for the agreement, stage 5.
+     - The study draws C1 smaller by the capacitance that the ``nres`` testbench measures on v1 after
+       extraction at each corner, with estimates of the other cells, the route and the load, and does the
+       same for v2 and v3 (``make study`` at 064aea8, Study, section Capacitances). Open for the agreement,
+       stage 5.
    * - S5. The PMOS fold sets the output conductance at the cold corners.
      - The source margin that follows absolute temperature leaves the PMOS sources 0.11 V at ``ss_cold``, so
        the PMOS side gives about 23 Mohm against 213 Mohm for the NMOS side. The slope shift then changes over
@@ -351,9 +353,9 @@ S5 come from the cells, S6 to S8 from the change.
      - A proportional-integral fast mode, with a proportional conductance above gA + gB from the same sense
        path, and an auto-zero phase of at least 25 tank periods.
      - The fast-mode settling row of the ``servo`` testbench, and the ``startup`` testbench.
-     - shown in the model by ``make study`` at 6863494 and ``tests/test_model.py``: a pole at +5.96 per
-       period with the integrator alone, -0.33 with the proportional-integral mode, and v1 held within
-       0.042 E over the auto-zero. Open for the circuit, stages 3 and 4.
+     - shown in the model by ``make study`` at 064aea8 and ``tests/test_model.py``: a pole in the right half
+       plane with the integrator alone and a stable one with the proportional-integral mode (Study, section
+       Offset cancellation). Open for the circuit, stages 3 and 4.
    * - S7. The sense OTA's offset alone can push a sample past the escape edge.
      - The residual after the auto-zero is the sense offset times the magnitude of 1 + a, which is 0.53 for
        Table I scaled. At -40 C (E about 45 mV) a sense offset of 27 mV at 3 sigma gives s = 0.32, past the
@@ -362,8 +364,10 @@ S5 come from the cells, S6 to S8 from the change.
      - At most 6.6 mV at 3 sigma for the sense OTA, or an auto-zero of it in the first reset phase. The sense
        offset enters the study's Monte Carlo.
      - An offset row of the ``servo`` testbench over 30 samples at every corner.
-     - in the model's Monte Carlo at 2.2 mV sigma by ``make study`` at 6863494, which sets a target of
-       3.0 mV at 3 sigma for the centre (Study, section Targets). Open for the ``servo`` row, stage 3.
+     - in the model's Monte Carlo with OTA R's measured offset as the sense offset at every corner, and in a
+       sweep of the sense offset (``make study`` at 064aea8, Study, section Offset cancellation). No sense
+       offset from 1 mV up keeps every sample at ``ss_cold``, so the target is open (listed under the
+       study's budget). Open for the ``servo`` row, stage 3.
    * - S8. A slow servo of 500 periods cannot be measured in a 400-period orbit testbench.
      - At 500 periods 45 % of the release error remains at the end of the run, and running five time
        constants makes the 35 orbit runs six times longer than the sign-off time allows on two cores.
@@ -372,7 +376,7 @@ S5 come from the cells, S6 to S8 from the change.
        ``servo`` testbench. ``servo_residual`` is the mean correction over the last quarter of the run
        against the auto-zero value, in units of E.
      - The ``orbit`` testbench and its ``servo_residual`` figure.
-     - the study keeps 50 periods and shows 25 to 200 periods in the model (``make study`` at 6863494).
+     - the study keeps 50 periods and shows 25 to 200 periods in the model (``make study`` at 064aea8).
        Open for the ``orbit`` testbench, stage 4.
 
 The review's own probes found three points sound. The auto-zero's correction equals minus the sum of the offset
@@ -380,9 +384,9 @@ currents on v1, including the current that the offset of OTA C drives through R.
 periods, started anywhere from s = -0.09 to 0.08, returned to within 0.017 and did not lock onto the periodic
 gap near 0.08. The mis-sized fault (one of the three input units of one half of OTA A removed) moves the
 asymmetry by about 27 mV at 27 C and 21 mV at -40 C while the offset stays below E, so it still fails its row.
-The study ran the first two in the model at its own centre (``make study`` at 6863494). The auto-zero's
-correction matched the offsets with the residual that the sense offset leaves, and the slow servo started from
-s = -0.09 to 0.08 kept the double scroll and left s within 0.019 (Study, section Offset cancellation). The
+An earlier run of the study (``make study`` at 6863494) ran the first two in the model at its centre of
+then. The auto-zero's correction matched the offsets with the residual that the sense offset leaves, and the
+slow servo started from s = -0.09 to 0.08 kept the double scroll and left s within 0.019. The
 third was run on ``arkos_nres`` with one of the four inp units of OTA A removed. It failed the asymmetry row
 with 35.1 mV at ``sf_hot`` in the sign-off run at e10b9d9, and the offset of OTA A was 10.3 mV at ``tt`` on a
 patched copy (Negative resistor, section Fault).
@@ -513,9 +517,10 @@ hand and with single-device and single-stage runs (M7 to M11).
        gyrator's own 1/Q held within plus and minus 0.0016 at every corner and sample.
      - The q rows of the ``gyrator`` testbench (the specification's lower row and an upper row at the
        circuit's edge less a margin), and the transistor-level orbit testbench at every corner.
-     - open. The study's search must hold the double scroll from Q = 20 to past the largest corner Q (Study,
-       section Design centre), and then the lower and upper q rows of the ``gyrator`` testbench and the
-       transistor-level orbit testbench at every corner cover it (stage 3).
+     - open. The study's search holds the double scroll from Q = 20 to 1.2 times the largest corner Q and
+       gives the window in 1/Q that the gyrator must hold (``make study`` at 064aea8, Study, section Design
+       centre). The lower and upper q rows of the ``gyrator`` testbench and the transistor-level orbit
+       testbench at every corner are to cover it (stage 3).
    * - M9. A flipped voltage follower puts a mirror back into the path of OTA G.
      - The follower's signal current flows in its shunt device, whose gate must stay at high impedance. The
        output is therefore a copy made by a second device, which is a mirror at full weight in gm. A single

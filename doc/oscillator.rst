@@ -79,12 +79,15 @@ OTA variant is its own cell with concrete sizes, and instances are repeated,
 never multiplied by m. The OTA circuit, sizes and measured figures are given in
 Transconductors.
 
-C1, C2 and C3 are whole numbers of ``cap_mim_m3_1`` unit cells in one array with
-dummies on every edge. The top plate goes to the signal node and the bottom
-plate to vss, so the bottom-plate parasitic loads no state node. The OTA inputs
-and outputs on v1 add about 0.5 pF (Design review, finding S4), so C1 is drawn
-smaller by the total, and the ``nres`` testbench reports the total capacitance
-on v1.
+C1, C2 and C3 are whole numbers of one ``cap_mim_m3_1`` unit cell in one array
+with dummies on every edge, so that alpha and the ratio C2/C3 are ratios of
+like devices. The top plate goes to the signal node and the bottom plate to
+vss, so the bottom-plate parasitic loads no state node. The OTA inputs and
+outputs, the lag of the negative resistor's transconductance, the wiring and
+the external load add to every state node, and C1 is drawn smaller by their
+total. These capacitances do not follow the MIM corner, so they move alpha over
+the corners. Their sum on each node and the unit counts are given in Study,
+section Capacitances.
 
 .. table:: Ports of ``arkos_chua``
 
@@ -236,17 +239,24 @@ the testbenches measure it, the differential input at zero output current. The
 resistor OTA that drives v1 has its non-inverting input on v2, so its offset
 enters with a minus sign. The offsets of OTA D and of the resistor OTA on v2
 only shift z and drop out. ``tests/test_model.py`` checks this formula against
-a direct simulation with each of the six offsets applied alone. The offsets measured on
-the cells of stage 1 (18.4 mV for B, 15.3 mV for R and 9.0 mV for G at one sigma,
-from the sign-off runs at commits 98f4210 and 2e3f230) give s a sigma of about
-0.36. OTA B resized to the design centre has 23.7 mV at its lower gm (sign-off
-run at e10b9d9, Transconductors, section Measured figures). The double scroll
-tolerates well under 0.1. The offsets come from the DC current sources (tails and PMOS
-sources), which have only 0.11 V across them at 1.14 V and -40 C. Larger
-sources cut the offset of OTA B by about a third at most, so the offsets are
-cancelled in the loop instead.
+a direct simulation with each of the six offsets applied alone.
 
-.. table:: Tolerance of s in the three-segment equations (30 samples of s at a sigma of 0.36)
+An offset has two parts. The part from the input pair and the degeneration
+resistors shifts the OTA's linear window along its input. The part from the
+current sources, cascodes and mirror is a current at the output, which the
+servo cancels, but it also moves the edges of the linear window. Both parts
+enter s alike. In the cells of stage 1 the second part is nearly the whole
+offset. The offsets of B, R and G are of the
+order of E at one sigma and come mostly from the DC current sources, which
+have only about 0.11 V across them at 1.14 V and -40 C, so sizing cannot bring
+s near the tolerance of the double scroll, and the offsets are cancelled in the
+loop instead. The measured offsets, their split and the sigma of s at every
+corner are given in Study, section Offsets.
+
+An integration of the three-segment equations made for the design plan (not a
+run of this project) showed how narrow the tolerance is.
+
+.. table:: Tolerance of s in the design plan's integration (30 samples of s at a sigma of 0.36)
 
    ============================  ============================================  ==================
    Set                           Window of s that keeps the double scroll      Double scroll
@@ -287,39 +297,33 @@ v1. The reset and the servo run in three phases.
 
 In the auto-zero the correction current settles to minus the sum of all offset
 currents on v1, including the current that the offset of OTA C drives through
-R (the inductor is a short at DC). v1 sees a net conductance of
-gR - (gA + gB), about -1.2 uA/V, and an integrator alone leaves a
-right-half-plane pole at every gain (a growth time near 8 us at the starting
-values). The fast mode is therefore proportional-integral, with a proportional
-conductance above gA + gB taken from the same sense path (a resistor in series
-with Cs). A separate
-proportional transconductor is avoided because its own offset would appear as
-a step at the hand-over.
+R (the inductor is a short at DC). v1 sees the net negative conductance
+gR - (gA + gB), and an integrator alone leaves a right-half-plane pole at
+every gain. The fast mode is therefore proportional-integral, with a
+proportional conductance above gA + gB taken from the same sense path (a
+resistor in series with Cs). A separate proportional transconductor is avoided
+because its own offset would appear as a step at the hand-over.
 
 In the run phase the integrator drives the mean of an odd function of
 v1 - vgnd to zero, which balances the time spent in the two scrolls. The
-attractor is symmetric at s = 0, and the mean of x moves by about 40 per unit
-of s, so the servo also follows the drift of the offsets with temperature. Its
-time constant is at most 60 scroll periods, so that the 400-period ``orbit``
+attractor is symmetric at s = 0, so the mean moves strongly with s, and the
+servo also follows the drift of the offsets with temperature. Its time
+constant is at most 60 scroll periods, so that the 400-period ``orbit``
 testbench sees it settle. Longer time constants are studied only in the model
-and the ``servo`` testbench. The slow mode needs about 1 nA/V to 2 nA/V on
-10 pF, and it tolerates leakage on Cs only up to about 100 pA, so the
-``servo`` testbench has a leakage row at ``ff_hot``.
+and the ``servo`` testbench. The slow mode needs a sense transconductance of a
+few nA/V, so leakage on Cs at 125 C is a hazard, and the ``servo`` testbench
+has a leakage row at ``ff_hot``.
 
-The residual after the auto-zero is limited by the offset of the sense OTA. It
-is that offset in units of E times the magnitude of 1 + a, which is 0.53 for
-Table I with R scaled by 1.12 and 0.14 for the classic set. With E near
-45 mV at -40 C and one third of the escape distance of 0.235, the sense OTA may
-have at most 6.6 mV of offset at 3 sigma, unless it is itself auto-zeroed in
-the first phase. In the run phase the residual is that offset divided by the
-detector gain, about 0.003 for 6 mV of offset.
+The residual after the auto-zero is limited by the offset of the sense stage.
+It is that offset in units of E times the magnitude of 1 + a, so the sense
+stage is either small in offset or auto-zeroed itself in the first phase. In
+the run phase the residual is that offset divided by the detector gain.
 
-Apart from the measured OTA offsets, every figure in this section is an
-estimate from probes made for the design plan and its review (integrations of
-the normalised equations, a behavioural loop and hand calculations). None is a
-run of this project. The design-centre study repeats them in the project's
-model and gives its own figures (chapter Study), and the ``servo`` testbench
-(stage 3) will measure the servo.
+The servo's figures (transconductances, time constants, correction range, the
+largest sense offset and the largest leakage on Cs that keep the double scroll)
+come from the design-centre study and are given once, in Study, section Offset
+cancellation and section Targets. The ``servo`` testbench (stage 3) will
+measure the cell against them.
 
 Specification
 -------------
@@ -398,11 +402,14 @@ Build stages
    measured offsets, the reset phases and the servo (chapter Study). Then
    ``arkos_nres`` with its testbench, the asymmetry row at 30 samples and the
    fault with one input unit of OTA A removed (chapter Negative resistor).
-   OTA A and B are not yet resized to the design centre, so the slope rows
-   of ``arkos_nres`` are open.
-3. The ``arkos::mimarray`` primitive, ``arkos_res`` as a two-port,
-   ``arkos_gyrator`` with its testbench, the Q and ratio rows, and
-   ``arkos_servo`` with its testbench.
+   OTA A and B are resized to the design centre. The study is then repaired
+   against the measured cells (capacitances at every corner, Monte Carlo at
+   every corner, offsets split into their window and current parts).
+3. The design centre held against a transistor-level orbit of the built
+   cells with stand-ins, then OTA G sized for matching and the loss
+   transconductor ``arkos_loss``, the ``arkos::mimarray`` primitive,
+   ``arkos_res`` as a two-port, ``arkos_gyrator`` with its testbench, the Q
+   and ratio rows, and ``arkos_servo`` with its testbench.
 4. ``arkos_bias`` with the replica vgnd and the power-on reset with its
    phases, ``arkos_chua`` laid out whole, the ``orbit`` testbench with its 30
    mismatch samples, and the area row.

@@ -2,15 +2,25 @@ Study
 =====
 
 The design centre of the oscillator is chosen on a numpy model of the
-normalised Chua equations in which every OTA has the transconductance,
-clipping, output conductance and capacitances measured on the built cells. The
-model also holds the six OTA offsets, the reset phases and the offset servo. The
-same orbit classifier that the ``orbit`` testbench will use decides whether a
-run is a double scroll. The centre, its margins, the Monte Carlo of the offsets
-and the targets of the later blocks below come from one run of ``make study``
-at commit 6863494 on 2026-12-24, which took 522 s. The results are in
-``doc/study/results.json``, and the three plots beside it are made by the same
-run. Figures quoted from other runs name their own.
+normalised Chua equations in which every cell has the transconductance,
+clipping, output conductance, capacitance and offset measured on the built
+cells. The model also holds the reset phases and the offset servo, and the same
+orbit classifier that the ``orbit`` testbench will use decides whether a run is
+a double scroll.
+
+The study reads four tables written from the sign-off run at commit 5681007:
+``model/ota_figures.csv`` (the OTAs at every corner and over 30 mismatch
+samples), ``model/nres_figures.csv`` (``arkos_nres`` after extraction,
+including the capacitance on v1), ``model/cell_figures.csv`` (cell areas) and
+``model/offset_split.csv`` (the two parts of every OTA offset, written by
+``benches/offset_split.py`` on the netlists of that run). It also reads the MIM
+capacitor parameters of the kit's ``nom``, ``high`` and ``low`` sections and
+the capacitor corner of each corner from the specification. Every figure of
+this chapter comes from one run of ``make study`` at commit 064aea8 on
+2026-12-24, which took 531 s of wall time on a machine with 8 cores, of which
+the model uses one. The results are in ``doc/study/results.json``, and the
+tables below are written from it by ``model/study_tables.py`` into
+``doc/study/tables``. Figures quoted from other runs name their own.
 
 Normalisation
 -------------
@@ -97,190 +107,248 @@ conductances in units of the nominal gR.
                     slope has fallen 5 % at the measured linear range; a side
                     beyond the ramp of the OTA testbench is taken at 400 mV
    output           gm / gain on the output node
-   capacitances     measured input and output capacitance of each OTA on its
-                    nodes, plus 0.2 pF of external load on v1, v2 and v3
-   inductor loss    a conductance at v3 that sets Q0 = 27.5, following OTA G's
-                    gm over the corners
-   offsets          each OTA's input offset subtracted from its input
+   capacitances     the total on each state node at the corner, drawn capacitor
+                    and parasitics (section Capacitances)
+   inductor loss    a transconductor of the G type at v3, which follows OTA G's
+                    gm over the corners, with the gyrator's own loss or gain
+                    from its measured phase (section Design centre)
+   offsets          each OTA's window part shifts its input, and its current
+                    part is a current at its output (section Offsets)
    servo            proportional-integral in the auto-zero, integrating a tanh
-                    of v1 - vgnd with a range of 2 E after the release
+                    of v1 - vgnd with a range of 2 E after the release, with
+                    its sense offset, correction range and the leakage on Cs
    ===============  ==============================================================
 
-At a corner each OTA keeps the gm ratio (corner against ``tt``), gain, ranges
-and capacitances of its cell from ``model/ota_figures.csv``, which
-``model/ota_figures.py`` wrote from the sign-off run at commit e10b9d9 on
-2026-12-24, with OTA A and B at the gm that this study asks for. Voltages are normalised by E at that corner. C1, C2 and C3 are
-drawn smaller by the parasitics at ``tt``, so the centre holds there.
+At a corner each OTA keeps the gm ratio (corner against ``tt``), gain and
+ranges of its cell. OTA A follows gR over the corners (the bias target of
+section Corners). Voltages are normalised by E at that corner.
 
 Integration is fixed-step RK4 with 100 steps per period of the tank resonance
 and 400 periods a run, vectorised over samples. ``tests/test_study.py``
-compares it with scipy's DOP853 at a tolerance of 1e-12 (7.4e-6 apart over
-5 time units), and ``tests/test_model.py`` shows that the circuit of ideal
-OTAs follows the normalised equations to 1e-9. The same file applies each of
-the six offsets alone and checks the formula for s (Oscillator, section Offset
-cancellation) against the direct simulation.
+compares it with scipy's DOP853, and ``tests/test_model.py`` shows that the
+circuit of ideal OTAs follows the normalised equations to 1e-9. The same file
+applies each of the six offsets alone, in either part, and checks the formula
+for s (Oscillator, section Offset cancellation) against the direct simulation.
+
+Capacitances
+------------
+
+C1, C2 and C3 are whole numbers of one ``cap_mim_m3_1`` unit of 6 um by 6 um,
+so that alpha and C2/C3 are ratios of like devices. Every state node also
+carries the ports of the cells on it, the lag of their transconductances, a
+route and an external load, which do not follow the MIM corner. On v1 the
+``nres`` testbench measures the capacitance of ``arkos_nres`` after extraction
+at every corner, and the study adds the change of its lag from the built gm of
+OTA A and B to the centre's. The cells not built yet stand in as follows:
+
+* ``arkos_res`` as the input and output capacitances of OTA R, two inputs and
+  one output on v1 and on v2, less the lag of gR, which is a positive
+  conductance there;
+* ``arkos_servo`` as one OTA R input and output on v1;
+* the loss as one OTA G input and output on v3, less its lag;
+* the reset switch as an off ``nfet_01v8_lvt`` of W 1 um and L 1 um, 0.71 fF
+  in an ngspice AC run of ``model/switch_capacitance.spice`` at ``tt``;
+* the route as 300 um of 0.5 um met2 over field and 300 um of 1 um met4 over
+  the array's bottom plate at the kit's Magic extraction rules;
+* 0.2 pF of external load on each node.
+
+The lag of a transconductance gm with a phase phi at the bench frequency f
+looks like a capacitance gm sin(-phi) / (2 pi f). Each capacitor is drawn as the
+total that the centre asks for less the parasitics at ``tt``, rounded to whole
+units. ``tests/test_capacitance.py`` checks the sum on v1 at ``ss_cold`` and
+the route against hand calculations, and ``tests/test_design.py`` checks
+alpha at ``ff_hot`` from the node totals by hand.
+
+.. include:: study/tables/capacitances.rst
+
+At ``ss_cold`` the MIM capacitance is at its ``high`` section (2.23 fF/um2)
+and at ``ff_hot`` at ``low`` (1.78 fF/um2), while the parasitics on v1, about
+two fifths of its total, keep their own values. Alpha therefore moves with the
+capacitor corner.
+
+.. include:: study/tables/ratios.rst
+
+One unit of C1 moves alpha by less than the 2 % that the design allows, and
+the count of C2 units trims alpha in finer steps (the steps are in the title of
+the table above). Over the corners alpha spreads by much more than one unit,
+and that spread counts in the error budget.
 
 Design centre
 -------------
 
-The region is scanned along ten directions, each as a factor (1 + d) on
-alpha, beta, a, b, R (beta with the square, a and b with the factor), alpha
-with and against beta, a with and against b, and the Q of the inductor, for d
-from 1 % to 15 % in 1 % steps on both sides. The constant offset s is scanned
-from 0.005 to 0.1 in steps of 0.005. The distance to the edge along a
-direction is the last step before the first run that the classifier rejects.
-Every run starts from the release point (x = 0.03, y = z = 0) with the loss of
-Q0 = 27.5 in the inductor.
+The region is scanned along nine directions, each as a factor (1 + d) on
+alpha, beta, a, b, k (beta with the square, a and b with the factor), alpha
+with and against beta, and a with and against b, for d from 1 % to 15 % in
+1 % steps on both sides. The constant offset s is scanned from 0.005 to 0.1 in
+steps of 0.005. The distance to the edge along a direction is the last step
+before the first run that the classifier rejects. Every run starts from the
+release point (x = 0.03, y = z = 0).
 
 A candidate must keep its swings within the linear ranges of the built OTAs at
-125 C, in units of E at 125 C (B 3.30 on x, R 3.12 on x - y, G 2.04 on y), and
-the swing of z then sets gd/gR, with 15 % margin. Of a grid of 256 centres
-(alpha 9 to 15.6, beta 14 to 28.58, a -1.15 to -1.35, b -0.55 to -0.78), 55
-met the swings and were double scroll at the centre. The six best on a short
-scan got the full scan, then a grid of 81 centres within 4 % of the best was
-screened (38 kept) and its six best scanned as well.
+125 C, in units of E at 125 C, and the swing of z then sets gd/gR with 15 %
+margin.
 
-.. table:: Design centre
+.. include:: study/tables/limits.rst
 
-   ================  ============  =======================================
-   Parameter         Value         Distance to the edge, minus / plus
-   ================  ============  =======================================
-   alpha             15.6          3 % / 5 %
-   beta              23            6 % / 12 %
-   a                 -1.35         8 % / at least 15 %
-   b                 -0.62         12 % / at least 15 %
-   Q0 of inductor    27.5          at least 15 % / at least 15 %
-   ================  ============  =======================================
+A grid of 256 centres (alpha 9 to 15.6, beta 14 to 28.58, a -1.15 to -1.35,
+b -0.55 to -0.78) is screened at a Q of 24 with a short scan. The six best
+are built as circuits and get the full scan, and a grid of 81 centres within
+4 % of the best is screened and its six best are built as well. Building a
+centre draws its capacitors (section Capacitances) and sets the loss at v3 so
+that the most lossy corner has a Q of 22, above the specification's 20. The
+Q at ``tt`` then follows. Each finalist is then ranked by the distance left
+after the drift of the corners (section Error budget).
 
-Along the joint directions the distances are 4 % / 11 % for R, at least 15 %
-both ways for alpha with beta, 14 % / 3 % for alpha against beta, 5 % / at
-least 15 % for a with b and 12 % / at least 15 % for a against b. The window
-of s is plus and minus 0.065. The smallest distance is 3 % (alpha, minus
-side). Three other centres reached 3 % (alpha 16.22, beta 23.92, a -1.35,
-b -0.595, then alpha 11, beta 18, a -1.35, b -0.62, and alpha 14.98,
-beta 23.92, a -1.296, b -0.645) and lost on the sum of their distances. Every edge found is a periodic window, and the double scroll
-resumes beyond most of them.
+Q is a coordinate of the search. The gyrator's own loss or gain comes from the
+phase of OTA G at each corner. It is lossy at the cold corners and active at
+``tt`` and the hot ones, and the loss transconductor adds a 1/Q that follows G, so the Q
+of the tank spreads over the corners. For every finalist the window of Q over
+which the double scroll holds is found at s = 0, on the grid 12, 14, 16, 18,
+20, 22, 24, 27, 30, 34, 38, 43, 50, 60, 75, 100, 150, 250 and infinity. A
+window holds when it reaches down to 20 and up to 1.2 times the largest Q over
+the corners (design review, finding M8).
+
+The first six finalists by distance left are then run through the auto-zero
+Monte Carlo at every corner (section Offset cancellation). The centre is the
+finalist whose window of Q holds and that keeps the most samples, with the
+distance left breaking a tie.
+
+.. include:: study/tables/finalists.rst
+
+The finalist that kept the most samples has a window of Q that ends at 30,
+below 1.2 times its largest corner Q, so it was not chosen. The centre chosen
+keeps the double scroll only 1 % from its edge in beta.
+
+.. include:: study/tables/centre.rst
+
+.. include:: study/tables/quality.rst
+
+The window of 1/Q in the title of the Q table is what the gyrator with its
+loss must hold over the corners and samples.
 
 .. figure:: study/region.png
 
    Double scroll (white) over a and b at the centre's alpha and beta, within
-   15 % of the centre (cross). The dark band is a periodic window.
+   15 % of the centre (cross).
 
-.. table:: Peak swings at the centre and the limits at 125 C, in units of E
+.. include:: study/tables/swings.rst
 
-   =====  =====  ===================================
-   Node   Swing  Limit
-   =====  =====  ===================================
-   x      3.23   3.30 (OTA B)
-   x - y  2.81   3.12 (OTA R)
-   y      0.69   2.04 (OTA C)
-   z      5.42   sets gd/gR = 3.05 (OTA D at 2.04 E)
-   =====  =====  ===================================
-
-The two sets of the design plan fail here. The classic set is periodic at its
-centre from this release point, and Table I with R scaled by 1.12 is a double
-scroll but swings to 7.1 E on x, twice what OTA B holds.
+The two sets of the design plan fail here. The classic set is not a double
+scroll at its centre from this release point, and Table I with R scaled by 1.12 is a double
+scroll but swings to about twice what OTA B holds.
 
 .. figure:: study/attractor.png
 
    The attractor at the centre with the bounded OTAs at ``tt`` (x against z).
 
+Released from the origin the centre runs a double scroll. Started near -7.5 E
+on all three nodes, as without the reset, the bounded model runs the outer
+cycle (one turn in every visit), in a model that has no supply rails.
+
 Corners
 -------
 
-At each corner the model is run from the auto-zero with a sense offset of one
-sigma (2.2 mV) and no other offset. With the testbenches' bias stand-in, whose
-tail currents are constant, the gm of OTA A falls as 1/T (0.812 of ``tt`` at
-``ff_hot`` and 1.174 at ``ss_cold``) while the degenerated OTAs follow their
-poly resistors (0.829 to 1.179), so a moves from -1.34 at ``tt`` to -1.67 at
-``ss_cold`` and -1.10 at ``ff_hot``. A bias that makes OTA A's tail current
-proportional to UT over the same poly resistor keeps gA/gR fixed, and a then
-stays within 1.7 % over the corners. The study calls this the bias target and
-runs both.
+With the testbenches' bias stand-in, whose tail currents are constant, the gm
+of OTA A falls as 1/T while the degenerated OTAs follow their poly resistors,
+so a moves with the corner. A bias that makes OTA A's tail current
+proportional to UT over the same poly resistor keeps gA/gR fixed. The study
+calls this the bias target, builds the design with it, and runs both. The
+drift of the normalised parameters with the bias target is given in section
+Error budget.
 
-.. table:: Double scroll at the corners (side changes in 400 periods)
+.. include:: study/tables/corners.rst
 
-   ===========  ===============  ===========
-   Corner       Stand-in bias    Bias target
-   ===========  ===============  ===========
-   ``tt``       83               83
-   ``ss_cold``  71               68
-   ``ff_hot``   75               109
-   ``fs_cold``  73               69
-   ``sf_hot``   63               80
-   ===========  ===============  ===========
+The sense offset of one sigma of the stand-in (OTA R's measured offset) leaves
+s of about (1 + a) times that offset after the auto-zero, which at ``tt`` and
+``ss_cold`` takes the orbit out of the double scroll. Opened from the release
+point with no offset, the circuit runs a double scroll at every corner but
+``ff_hot``, where it settles on a periodic orbit of one turn a visit. Started
+from the auto-zero, ``ff_hot`` keeps every Monte Carlo sample (section Offset
+cancellation), so at that corner the orbit depends on where it starts.
 
-Every run is a double scroll, although a with the stand-in bias moves well past
-the first periodic window at 8 %.
+Offsets
+-------
+
+Every OTA offset is split into two parts by ``benches/offset_split.py``. It
+reruns each OTA testbench on the extracted netlists over the same 30 seeds
+with the kit's mismatch switches turned off by group: the input pair and the
+degeneration resistors (the window part) or every other device, the current
+sources, cascodes and mirror (the current part). Both runs of a seed are taken
+against the run without mismatch. Two checks stand on a second simulation. The
+whole offset of each seed, from a run with every switch on, must equal the sum
+of its two parts within a tenth of its sigma (the column sum error below), and
+the whole sigma repeats the sign-off run's offset rows. With
+every switch off the samples repeat the run without mismatch exactly.
+
+.. include:: study/tables/offsets.rst
+
+The window part is below 1 mV in every cell, so the offsets of B, R and G come
+almost entirely from the current part, which the servo cancels. The current
+part also moves the linear window, though, by tens of mV in some samples.
+The likely cause is that the edges of the range lie where one half of the
+degenerated pair runs out of the current that its sources give it, so a
+mismatch of the sources moves them. This differs from the design review's
+assumption that a DC output current leaves the window in place. The study carries this as a window shift with the root
+mean square of the measured move, drawn independently of the current part, so
+the model's total offset is slightly larger than the measured one. The range
+rows of the sign-off (``ota_b_range_samples``, ``ota_r_range_samples`` and
+``ota_g_range_samples``) hold each sample's own range, mismatch included,
+against the swing.
+
+In units of E the offsets give s, the constant offset on v1, a sigma at every
+corner. It is largest at the cold corners, where E is smallest.
 
 Offset cancellation
 -------------------
 
-The linearised auto-zero loop (x, y, v3 and the correction) has a pole with a
-real part of +5.96 per resonance period when the servo is an integrator alone,
-a growth time of 3.4 us at 50 kHz, and -0.33 per period with the proportional
-conductance of 3 gR and an integral time constant of 3 periods
-(``tests/test_model.py`` checks the pole against the simulated growth). Over
-the 25 periods of the auto-zero phase, v1 runs to 33 E and into the OTAs'
-clipping with the integrator alone, and stays within 0.042 E with the
-proportional-integral mode (design review, finding S6). The correction that
-the auto-zero leaves is (1 + a - r/(R + r)) times the sense offset, with r the
-inductor's series loss, which ``tests/test_model.py`` checks by hand.
+The linearised auto-zero loop (x, y, v3 and the correction) has a pole in the
+right half plane when the servo is an integrator alone. With the proportional
+conductance of 3 gR and an integral time constant of 3 periods it is stable,
+and v1 stays near vgnd during the 25 periods of the auto-zero
+(``tests/test_model.py`` checks the pole against the simulated growth). The
+correction that the auto-zero leaves is (1 + a - r/(R + r)) times the sense
+offset, with r the inductor's series loss, which ``tests/test_model.py``
+checks by hand.
 
-The Monte Carlo draws the six OTA offsets from the sigmas measured at ``tt``
-(A 1.80 mV, B 23.7 mV, R 15.3 mV, G 9.0 mV) and a sense offset with a sigma of
-2.2 mV (6.6 mV at 3 sigma, design review, finding S7), 30 samples with seed
-1993. In units of E at ``tt`` (62.6 mV) s then has a sigma of 0.31 over the
-samples. The slow servo has a time constant of 50 resonance periods, set from
-the detector gain of 11.5 that the model measures at the centre.
+.. include:: study/tables/autozero.rst
 
-.. table:: Monte Carlo of 30 samples at ``tt``
+The Monte Carlo draws the window and current parts of the six OTA offsets from
+the split at each corner, and a sense offset from OTA R's measured offset at
+that corner, which stands in for the sense stage until ``arkos_servo`` is
+built. The plan does not auto-zero the sense stage, so the model does not
+either. There are 30 samples with seed 1993, and the same draws serve every
+corner, as one die keeps its mismatch over the corners. The correction range
+is plus and minus 4 sigma of the offset current on v1 at the corner where it is
+largest, and the slow servo has a time constant of 50 resonance periods, set
+from the detector gain that the model measures at the centre.
 
-   ====================  =============  ================  ===============  ==========
-   Case                  Double scroll  Residual s, rms   Residual s,      Ripple
-                                                          worst
-   ====================  =============  ================  ===============  ==========
-   no cancellation       2 of 30        0.31              0.53             none
-   slow servo alone      6 of 30        0.28              0.51             0.41 mV
-   auto-zero and servo   30 of 30       0.015             0.035            0.67 mV
-   ====================  =============  ================  ===============  ==========
-
-The ripple is the median over the samples of the correction's spread over the
-last quarter, in mV of v1. The slow servo alone cannot bring back a sample
-that has already left for the outer cycle. Of the 6 that it kept, the
-correction settled within 10 % of its step (or three times its spread) after
-91 periods at the median and 250 at the worst. After the auto-zero the mean
-correction over the last quarter moved by at most 0.058 E from its auto-zero
-value (``servo_residual`` of the ``orbit`` testbench).
+.. include:: study/tables/montecarlo.rst
 
 .. figure:: study/montecarlo.png
 
-   Residual s of each sample in the three cases, a cross where the orbit is
-   not a double scroll.
+   Samples that keep the double scroll at each corner in the three cases.
 
-The slow servo alone, started at s from -0.09 to 0.08 in steps of 0.01 with
-no other offset, kept the double scroll in every run and left s within
-0.019. The settle time of those runs spread from 0 to 274 periods, because the
-detector output of a chaotic orbit is noisy.
+Without cancellation few samples survive at any corner, and the slow servo
+alone cannot bring back a sample that has already left for the outer cycle.
+With the auto-zero and the servo every sample survives at ``ff_hot``, while
+``ss_cold`` is the weakest corner. The residual s is taken over the samples
+that kept the double scroll, because the correction of a sample that left has
+no meaning.
 
-.. table:: Longer slow time constants, 10 samples each after the auto-zero
+A sweep of the sense offset shows that the sense stage is not what limits the
+cold corner: ``ss_cold`` loses most samples even at 1 mV, while ``tt`` and
+``fs_cold`` keep nearly all of them up to 5 mV. A sweep of the leakage on Cs at
+``ff_hot``, charging and discharging, keeps every sample up to 100 pA and loses
+most at 200 pA, about what a minimum ``nfet_01v8_lvt`` switch leaks at that
+corner (Design review, section Review of matching, parasitics and the changes
+after the probes). The switches on Cs must therefore leak well under that.
 
-   =================  =============  ===========  ===============
-   Time constant      Double scroll  Ripple       Residual s, rms
-   =================  =============  ===========  ===============
-   25 periods         10             1.47 mV      0.019
-   50 periods         10             0.63 mV      0.009
-   100 periods        10             0.39 mV      0.010
-   200 periods        10             0.14 mV      0.004
-   =================  =============  ===========  ===============
+.. include:: study/tables/sweeps.rst
 
-The design keeps 50 periods, which the 400-period ``orbit`` testbench can see
-settle (design review, finding S8).
+A longer slow time constant lowers the ripple but keeps no more samples at
+``tt``.
 
-Released from the origin the centre runs a double scroll with a peak of 3.2 E.
-Started near -7.5 E on all three nodes, as without the reset, the bounded
-model runs the outer cycle (one turn in every visit, peak 44.0 E in the model,
-which has no supply rails).
+.. include:: study/tables/time_constants.rst
 
 Error budget
 ------------
@@ -288,31 +356,36 @@ Error budget
 The design plan divides the distance to the edge into one third for the
 corners, one third for mismatch after the cancellation, one sixth for
 parasitics and output conductances after compensation, and one sixth of
-margin. With the smallest distance at 3 % the budget does not close.
+margin. The share of a corner is its drift from ``tt`` along each parameter
+over the distance to the edge on that side. The mismatch share is 3 sigma of
+the residual s after the auto-zero, at the worst corner, over the window of s.
 
-.. table:: Error budget at the centre
+.. include:: study/tables/budget.rst
 
-   ==================================  ==============================  ==========  =======
-   Source                              Figure                          Share       Allowed
-   ==================================  ==============================  ==========  =======
-   corners, stand-in bias              a -18.0 % at ``ff_hot``         2.25        1/3
-   corners, bias target                beta -2.3 % at ``ff_hot``       0.38        1/3
-   mismatch after cancellation         3 sigma of s 0.046 (window      0.71        1/3
-                                       0.065)
-   output conductances at ``tt``       b 1.0 % less negative           0.08        1/6
-   ==================================  ==============================  ==========  =======
+The largest drift is that of alpha, because the MIM capacitors follow the
+capacitor corner and the parasitics on v1 do not (section Capacitances). With
+the nearest edge 1 % away, the budget does not close, and the row
+``design:miss:study_budget`` stays in ``signoff/pending``. Three attempts are
+recorded by this run:
 
-The share of a corner is its drift from ``tt`` along each parameter over the
-distance to the edge on that side. With the bias target the worst corner is
-``ff_hot``, where OTA G's gm rises 1.1 % less than OTA R's and beta falls by
-2.3 % against 6 %. The mismatch share has two parts of about the same size.
-The auto-zero leaves (1 + a) times the sense offset, 0.012 at one sigma, and
-the slow servo's correction wanders with the noise of the detector, which left
-s within 0.019 even without any offset (the sweep above). The sense offset
-target below keeps the first part within its third, and a slow time constant
-of 200 periods cut the second to 0.004 rms in the model, but 50 periods are
-kept for the ``orbit`` testbench. The input and output capacitances are compensated in C1, C2 and C3 at ``tt``,
-and they move alpha by at most 0.19 % over the corners.
+1. The finalist with the greatest distance left after the corners
+   (alpha 13.52, beta 18.72, a -1.404, b -0.528). Its detector gain is low
+   against the noise of the detector's mean over a chaotic orbit, and the slow
+   servo wanders out of the window of s. It keeps less than half of the
+   samples (table of finalists).
+2. The choice among the finalists by the auto-zero Monte Carlo, with the
+   window of Q required to hold. This is the centre above. It keeps most
+   samples at ``ff_hot``, ``fs_cold``, ``tt`` and ``sf_hot``, and few at
+   ``ss_cold``.
+3. Longer slow time constants at this centre, from 25 to 200 periods (section
+   Offset cancellation). They lower the ripple but keep no more samples.
+
+The finalist that kept the most samples over the corners fails the window of
+Q, which would bring back the problem of finding M8. A closer look at the
+``ss_cold`` samples, a detector that is less sensitive to long dwells on one
+scroll, and a centre with more room in beta are left for the transistor-level
+orbit of the next stage, which the design review requires before a centre
+counts (finding M6).
 
 Effects outside equations (1) and (2)
 -------------------------------------
@@ -321,20 +394,7 @@ Table I as printed (R = 1750 ohm) diverges in the ideal equations, while the
 chip shows a double scroll. The model, run with one effect at a time from the
 release point, points at the inductor's loss and the capacitance on v1.
 
-.. table:: Table I at R = 1750 ohm
-
-   ======================================  ==============================================
-   Effect                                  Result
-   ======================================  ==============================================
-   none, equations (1) and (2)             diverges
-   inductor Q of 78.5 (the paper's)        diverges
-   inductor Q of 25 (13 ohm in series)     double scroll, 98 side changes, peak 4.2 E
-   C1 10 % larger                          double scroll, 157 side changes, peak 4.1 E
-   C1 5 % larger and Q of 78.5             double scroll, 145 side changes, peak 4.2 E
-   outer segment clipped at 3 E            outer cycle, one turn a visit, peak 31.5 E
-   soft breakpoint (tanh of OTA A)         diverges
-   output conductance of 2 % of gR on v1   diverges
-   ======================================  ==============================================
+.. include:: study/tables/outside.rst
 
 The paper's footnote gives a series resistance of 13 ohm for a Q of 25, and
 v1 is brought out on a pin of the package (Table II), where pin, socket and
@@ -348,95 +408,66 @@ Targets
 The resonance is set to 50 kHz and gc = gd to the built OTA G, so the swing of
 z sets gR. The paper's 160 kHz is a comparison only.
 
-.. table:: Circuit values at the centre
+.. include:: study/tables/circuit.rst
 
-   ===========  ==============================================
-   Quantity     Value
-   ===========  ==============================================
-   C1           3.91 pF, drawn 3.05 pF (0.86 pF of OTA parasitics and load)
-   C2           60.9 pF, drawn 60.3 pF
-   C3           24.6 pF, drawn 24.2 pF
-   L            166 mH (C3 / (gc gd))
-   R            251 kohm (gR 3.99 uA/V)
-   gA, gB       2.91 uA/V, 2.48 uA/V
-   gc = gd      12.16 uA/V
-   E            62.6 mV at ``tt``
-   resonance    50 kHz
-   ===========  ==============================================
+OTA R as built has about twice the gR that the centre asks for
+(Transconductors, section Measured figures), so the floating resistor
+``arkos_res`` needs its own sizing. The swing of v3 at OTA D's input is the
+peak inductor current z E gR over gd (design review, finding M1), and it sets
+the range that OTA G must hold. The loss transconductor is about 0.3 uA/V, a
+quarter of OTA G's tail on the same bias with a longer resistor, so that it
+follows G over the corners.
 
-C1 is drawn smaller by the input and output capacitances of the OTAs alone.
-The ``nres`` testbench later measured 1021 fF on v1 from ``arkos_nres`` after
-extraction, against the 227 fF that its two OTAs count here, because the
-phase lag of the transconductances and the wiring of the cell add to it
-(Negative resistor, section Measured figures, sign-off at e10b9d9). With that
-figure in place of the OTA capacitances of A and B, C1 is drawn at about
-2.25 pF. The model has not been rerun with it.
+.. include:: study/tables/otas.rst
 
-.. table:: OTA targets at the centre (ranges and offsets at 125 C, E 82.0 mV)
+The swing of each OTA is its peak input at the hot corners, where E is
+largest, and the smallest range over the 30 samples at those corners must
+exceed it. This is what the three range rows of the sign-off hold. The window
+move is 3 sigma of the window shift that the model draws (section Offsets),
+already inside each sample's range. The gain target is the gain at which the
+output conductances on v1, left uncompensated, would shift a by one sixth of
+the smallest distance. Compensated at ``tt``, only their change over the
+corners counts.
 
-   =====  =========  ==================  ================  ==========
-   OTA    gm         Linear range        Offset, 3 sigma   Gain
-   =====  =========  ==================  ================  ==========
-   A      2.91 uA/V  saturates at E      8 mV (own row)    348
-   B      2.48 uA/V  265 mV              5.8 mV            348
-   R      3.99 uA/V  230 mV              25.6 mV           348
-   G      12.16      146 mV              21.9 mV           348
-   =====  =========  ==================  ================  ==========
+.. include:: study/tables/servo.rst
 
-An offset of an OTA shifts its input within its linear range, so each offset
-target is the room left between the swing and the range at 125 C. The offsets
-measured at ``tt`` are 71 mV (B), 46 mV (R) and 27 mV (G) at 3 sigma, so the
-swings of B, R and G need more room or smaller offsets (listed in
-``signoff/pending``). OTA A and B were resized to these gm targets, within
-1.0 % and 0.6 % of the centre's values (Transconductors, section Measured
-figures), before this run. The gain target is the gain at which the output
-conductances on v1, left uncompensated, shift a by one sixth of the smallest
-distance. Compensated at ``tt``, only their change over the corners counts,
-which the corner budget above holds. OTA A's gm must follow gR over the
-corners (bias target), which the bias cell's tail current for OTA A provides
-as a current proportional to UT over the degeneration's poly resistor.
+The correction range is 4 sigma of the offset current, taken at the corner
+where it is largest. The sense offset row is empty because no sense offset
+from 1 mV up keeps every sample at ``ss_cold`` (section Offset cancellation).
+The swept leakage is the largest at which 30 of 30 samples survive at
+``ff_hot``. The estimates beside the swept values are one third of the window
+of s over the magnitude of 1 + a in units of E at -40 C (sense offset), and
+one third of that window times E, the slow sense transconductance and the
+detector gain (leakage).
 
-.. table:: Servo targets
+.. include:: study/tables/supply.rst
 
-   =======================================  ============================
-   Quantity                                 Value
-   =======================================  ============================
-   correction range                         plus and minus 0.40 uA
-   correction transconductance              1.59 uA/V over 0.25 V on Cs
-   proportional conductance, auto-zero      12.0 uA/V (3 gR)
-   integral time constant, auto-zero        60 us (3 periods)
-   auto-zero length                         500 us (25 periods)
-   slow time constant                       1 ms (50 periods)
-   sense transconductance, slow mode        2.2 nA/V on Cs = 10 pF
-   sense offset, 3 sigma                    3.0 mV
-   leakage on Cs                            at most 34 pA at ``ff_hot``
-   =======================================  ============================
+The allocations add to at most 98 uA at ``tt`` (design review, finding M3).
+Every OTA keeps its own supply rows, OTA G its 14 uA. The estimate at
+``ff_hot`` scales the total by the rise of the bias currents at 125 C.
 
-The correction range is 4 sigma of the offset in units of E, taken at the
-smallest E of the corners (48.9 mV), times E at ``tt`` and gR, which is 5.1
-sigma of the offset current at ``tt`` and covers the drift of the offsets over
-the corners. The sense offset is one third of the window of s over the
-magnitude of 1 + a, in units of E at -40 C. The leakage limit is one third of
-that window times E, the slow sense transconductance and the detector gain.
+.. include:: study/tables/area.rst
 
-The capacitors take 89 pF, about 77,000 um2 of array at 864 um2 per pF, the
-pitch of a 103 pF array with its dummy ring in the design plan's estimate.
-With 30,000 um2 for the OTAs, bias and rings and 20 % of the 150,000 um2 for
-routing, about 12,700 um2 are left for Cs, which needs about 8,600 um2 at
-10 pF.
+The area budget counts the capacitor array (C1, C2, C3, Cs and a vgnd bypass
+of 5 pF in one array of 6 um units with 0.84 um spacing and one ring of
+dummies), the measured cell areas, and a fifth of the total for routing. No
+circuit lies under the MIM array (design review, finding M2). The budget
+closes only just.
 
 Running the study
 -----------------
 
-``make study`` runs ``model/study.py``, which reads ``model/ota_figures.csv``
-and writes ``doc/study/results.json`` and the three plots. It is not run in CI.
-The 30-sample Monte Carlo with its three cases took 80.8 s of the 522 s at
-commit 6863494 on a machine with 8 cores, of which the model uses one, while
-other simulations ran beside it.
-``python3 model/study.py --benchmark`` times that Monte Carlo alone, at the
-centre and detector gain of ``doc/study/results.json``.
+``make study`` runs ``model/study.py``, which reads the four tables and the
+kit, and writes ``doc/study/results.json`` and the three plots, then
+``model/study_tables.py``, which writes the tables of this chapter. It is not
+run in CI. Its inputs are given on the command line (``--figures``,
+``--nres``, ``--cells``, ``--split``), so the study can be rerun on the tables
+of another sign-off run, and a missing or garbled input stops it with status
+2. ``python3 model/study.py --benchmark`` times the Monte Carlo at ``tt``
+alone, at the centre and detector gain of ``doc/study/results.json``.
 
-The model has no supply rails and no OTA poles, and its OTA ranges come from
-the OTA testbenches, whose output follows the input. Its figures stand until
-the ``nres``, ``res``, ``gyrator`` and ``orbit`` testbenches measure the
-circuit, and the model agreement study (stage 5) compares the two.
+The model has no supply rails and no OTA poles beyond their measured phase,
+and its OTA ranges come from the OTA testbenches. Its figures stand until the
+transistor-level orbit testbench of the next stage and the ``res``,
+``gyrator`` and ``orbit`` testbenches measure the circuit (design review,
+finding M6).

@@ -90,12 +90,16 @@ def finalists(results):
     for item in need(results, "finalist monte carlo"):
         values = need(item, "centre")
         kept = need(item, "autozero kept")
+        window = item.get("quality window", False)
+        if window is False:
+            raise TablesError("results have no quality window of a finalist")
+        span = "none" if window is None else f"{number(window[0])} to {number(window[1])}"
         rows.append((", ".join(number(need(values, name), 4) for name in PARAMETERS), percent(need(item, "left")),
-                     number(need(item, "detector gain"), 3))
+                     span, number(need(item, "largest corner quality"), 3), number(need(item, "detector gain"), 3))
                     + tuple(str(need(kept, corner)) for corner in CORNERS) + (str(sum(kept.values())),))
     return grid("Finalists with the auto-zero Monte Carlo, 30 samples a corner, first the centre chosen",
-                ("alpha, beta, a, b", "Left after corners", "Detector gain") + tuple(f"``{corner}``" for corner in CORNERS)
-                + ("Kept",), rows)
+                ("alpha, beta, a, b", "Left after corners", "Q window", "Largest corner Q", "Detector gain")
+                + tuple(f"``{corner}``" for corner in CORNERS) + ("Kept",), rows)
 
 
 def time_constants(results):
@@ -247,7 +251,7 @@ def otas(results):
 
 def servo(results):
     table = need(results, "targets", "servo")
-    rows = [(name, "not found in the sweep" if value is None else number(value)) for name, value in table.items()]
+    rows = [(name, "not found in the sweep" if value is None else number(value, 4)) for name, value in table.items()]
     return grid("Servo targets", ("Quantity", "Value"), rows)
 
 

@@ -19,7 +19,7 @@ The design notes are in `doc/`.
 | Oscillator | `doc/oscillator.rst` | the circuit, its cells and ports, the mapping to the paper's equations, the breakpoint E, the normalised parameters, offset cancellation, the specification and the build stages |
 | Transconductors | `doc/ota.rst` | the OTA circuit, sizes, testbench bias and figures, and the measured figures of the four cells |
 | Negative resistor | `doc/nres.rst` | the Chua diode cell `arkos_nres`, its ports, netlist, layout, `nres` testbench, rows and measured figures |
-| Study | `doc/study.rst` | the normalised model with bounded OTAs, the design centre, the offset cancellation in the model, the error budget and the targets of the later blocks |
+| Study | `doc/study.rst` | the normalised model with bounded OTAs, the capacitance on each state node, the design centre, the offsets in two parts and their cancellation in the model at every corner, the error budget and the targets of the later blocks |
 | Design review | `doc/design_review.rst` | the review findings with their fixes and the tests or runs that cover them |
 
 ## Use
@@ -41,7 +41,7 @@ Other targets:
 | `make antenna` | Magic's antenna check on every layout |
 | `make sim BENCH=ota_b CORNER=tt` | one bench deck in plain ngspice at one corner, without sign-off |
 | `make simdeck BENCH=ota_b CORNER=tt` | writes the deck that `make sim` runs (`build/sim/BENCH_CORNER/deck.spice`) and stops |
-| `make study` | the design-centre study (`model/study.py`), outside CI, 522 s on one core at commit 6863494: writes `doc/study/results.json` and the plots |
+| `make study` | the design-centre study (`model/study.py`), outside CI, 531 s of wall time at commit 064aea8: writes `doc/study/results.json` and the plots, then the chapter's tables in `doc/study/tables` (`model/study_tables.py`) |
 | `make clean` | removes `build/` |
 
 A layout is built by running `cells/NAME/layout.tcl` in Magic in batch mode from the repository root. Each OTA cell script calls the shared driver `scripts/ota_layout.tcl` with its folder, which reads `sizes.tcl` and writes `build/layout/NAME.gds`. The script of `arkos_nres` draws its two OTAs and the top itself and uses the same driver's batch wrapper (`write_layout`) to write the cell. Netlists and bench decks are written by `scripts/netlist.sh` through xschem. Each output has its own file, so `make -j` is safe.
@@ -103,7 +103,8 @@ The numpy model of the oscillator is in `model/`. It needs the Python packages o
 | `python3 model/normalise.py` | alpha, beta, a and b from the paper's Table I; with `--centre ALPHA BETA A B` and the circuit options, the circuit values of a centre |
 | `python3 model/classify.py TRACE.csv --breakpoint E` | the double-scroll verdict of an orbit with the counts behind it; TRACE.csv holds time and v1 - vgnd with one header line, E is in the unit of the second column |
 | `python3 model/ota_figures.py` | `model/ota_figures.csv` (the OTA figures that the study reads), `model/nres_figures.csv` and `model/cell_figures.csv` from the sign-off run in `build/signoff/arkos` |
-| `python3 model/study.py` | the study that `make study` runs |
+| `python3 model/study.py` | the study that `make study` runs; `--figures`, `--nres`, `--cells` and `--split` name its input tables |
+| `python3 model/study_tables.py` | the tables of chapter Study from `doc/study/results.json` and `model/offset_split.csv` |
 
 `classify.py` exits 0 with either verdict, and with its own status for each kind of bad input (listed by `--help`): a missing file, no samples, a row without two columns, a value that is not a number or not finite, time not strictly increasing, fewer than 200 samples, or a breakpoint that is not positive.
 
@@ -115,7 +116,7 @@ The numpy model of the oscillator is in `model/`. It needs the Python packages o
 | `cells/NAME/` | schematic, symbol, sizes and layout script of each cell |
 | `benches/` | xschem testbenches (generated from the sizes by `scripts/bench.tcl`) and characterisation scripts |
 | `rules/` | the project's guard-ring deck (KLayout Python) and antenna check (Magic Tcl) |
-| `model/` | normalisation, orbit classifier, normalised and circuit models, design-centre study, OTA figures of a sign-off run |
+| `model/` | normalisation, orbit classifier, normalised and circuit models, node capacitances and tank, design-centre study, the figures of a sign-off run and the offset split |
 | `signoff/` | `arkos.toml`, the locked `arkos.limits.toml`, `pending` |
 | `scripts/` | netlisting, schematic generation and the OTA layout driver |
 | `tests/` | tcltest and pytest suites, `cases/` (own inputs), `faults/` (patches) |
