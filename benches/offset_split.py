@@ -1,7 +1,5 @@
 #!/usr/bin/env python3
 import argparse
-import datetime
-import importlib.util
 import math
 import os
 import re
@@ -14,16 +12,9 @@ from pathlib import Path
 
 from crosscheck import FAILED, ROOT, CheckError, figures, need, ngspice, seeded, simdeck
 
-
-# the table module lies outside the benches, so it is loaded from its path
-def table_module():
-    found = importlib.util.spec_from_file_location("split_table", ROOT / "model" / "split_table.py")
-    module = importlib.util.module_from_spec(found)
-    found.loader.exec_module(module)
-    return module
-
-
-table = table_module()
+sys.path.insert(0, str(ROOT / "model"))
+import ota_figures  # noqa: E402
+import split_table as table  # noqa: E402
 
 KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.tech" / "combined"
 NETLISTS = "build/signoff/arkos/netlists"
@@ -203,25 +194,6 @@ def sample_table(path, nominal, samples, count):
     Path(path).write_text("# seed 0 is the run without mismatch\n" + "\n".join(lines) + "\n")
 
 
-def run_commit(run):
-    def git(*arguments):
-        return subprocess.run(["git", "-C", str(run), *arguments], capture_output=True, text=True)
-    head = git("rev-parse", "--short", "HEAD")
-    if head.returncode != 0:
-        raise CheckError(f"{run} is in no git repository, name the run's commit with --commit")
-    changed = git("status", "--porcelain", "--untracked-files=no")
-    if changed.returncode != 0 or changed.stdout.strip():
-        raise CheckError(f"the repository that holds {run} has uncommitted changes, so no commit names the run")
-    return head.stdout.strip()
-
-
-def run_date(run):
-    report = Path(run) / "report.json"
-    if not report.is_file():
-        raise CheckError(f"{report} not found, the sign-off run did not finish")
-    return datetime.datetime.fromtimestamp(report.stat().st_mtime, datetime.timezone.utc).date().isoformat()
-
-
 def prepare(cells, corners, netlists, work, count):
     """Runs of every cell and corner as (cell, corner, setting, seed, folder, deck text), the run without
     mismatch with seed 0, and the switches of each part by cell."""
@@ -331,8 +303,8 @@ def main(argv=None):
         if whole:
             if args.commit is not None and not table.COMMIT.fullmatch(args.commit):
                 raise CheckError(f"commit {args.commit!r} is not a hash")
-            commit = args.commit or run_commit(folder.parent)
-            date = run_date(folder.parent)
+            commit = args.commit or ota_figures.run_commit(folder.parent)
+            date = ota_figures.run_date(folder.parent)
         runs, switches = prepare(cells, corners, netlists, WORK, args.samples)
         for cell, groups in switches.items():
             print(f"offset_split: {cell}: window part {', '.join(groups['window'])}; "
@@ -343,7 +315,8 @@ def main(argv=None):
         if whole:
             table.write(rows, args.output, commit, date)
             print(f"wrote {args.output}")
-    except (CheckError, table.TableError, ValueError, ArithmeticError, subprocess.TimeoutExpired, OSError) as error:
+    except (CheckError, table.TableError, ota_figures.FiguresError, ValueError, ArithmeticError,
+            subprocess.TimeoutExpired, OSError) as error:
         print(f"offset_split: {error}")
         return 2
     print(f"offset_split: {len(runs)} runs on {args.jobs} jobs in {time.monotonic() - start:.0f} s")
