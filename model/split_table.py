@@ -6,13 +6,14 @@ import re
 import tempfile
 from pathlib import Path
 
+import ota_figures
+
 CELLS = ["arkos_ota_a", "arkos_ota_b", "arkos_ota_r", "arkos_ota_g"]
 CORNERS = ["tt", "ss_cold", "ff_hot", "fs_cold", "sf_hot"]
 FIGURES = ["offset_sigma_mv", "window_sigma_mv", "current_sigma_mv", "superposition_mv", "current_window_shift_mv",
            "current_window_rms_mv", "window_samples"]
 COLUMNS = ["cell", "corner", "samples"] + FIGURES
 
-NUMBER = re.compile(r"[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?")
 COMMIT = re.compile(r"[0-9a-f]{7,40}")
 DATE = re.compile(r"[0-9]{4}-[0-9]{2}-[0-9]{2}")
 
@@ -22,12 +23,10 @@ class TableError(Exception):
 
 
 def number(text, where):
-    if not NUMBER.fullmatch(text):
-        raise TableError(f"{where}: garbled number {text!r}")
-    value = float(text)
-    if not math.isfinite(value):
-        raise TableError(f"{where}: {text!r} is not finite")
-    return value
+    try:
+        return ota_figures.number(text, where)
+    except ota_figures.FiguresError as error:
+        raise TableError(str(error)) from None
 
 
 def text(rows, commit, date):
