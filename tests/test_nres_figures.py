@@ -27,6 +27,8 @@ TURN = -0.25
 GA = 2.89e-6
 GB = 2.46e-6
 CAPACITANCE = 300e-15
+# v1 to vgnd of the extracted cell is about 24 fF
+COUPLING = 50e-15
 # half-slope point of a tanh over its scale
 HALF = math.acosh(math.sqrt(2))
 
@@ -91,8 +93,9 @@ def generate(project, *arguments):
 
 # behavioural Chua diode in place of xdut: the current that it drives into v1 is
 #   gB x + gA s tanh((x - offset) / s) + turn (x - TURN)^3 below TURN,  x = v(v1) - v(vgnd),
-# with the scale s of the side of the offset, and a capacitor on v1; the
-# slope G is the current from v1 into the diode over v1, so it is negative
+# with the scale s of the side of the offset, a capacitor from v1 to ground and
+# one from v1 to vgnd; the slope G is the current from v1 into the diode over
+# v1, so it is negative
 @dataclass
 class Diode:
     ga: float = GA
@@ -102,6 +105,7 @@ class Diode:
     offset: float = 0.0
     turn: float = 0.0
     capacitance: float = CAPACITANCE
+    coupling: float = 0.0
 
     def side(self, u, scale):
         if scale is None:
@@ -118,6 +122,8 @@ class Diode:
         lines = [f"Bdut 0 v1 I={current}", "Idut vdd_dut 0 5u"]
         if self.capacitance:
             lines.append(f"Cdut v1 0 {self.capacitance:.12g}")
+        if self.coupling:
+            lines.append(f"Cdut_vgnd v1 vgnd {self.coupling:.12g}")
         return "\n".join(lines)
 
     def slope(self, x):
@@ -186,6 +192,7 @@ CASES = {
     "reach_inside": Diode(positive=scale_for_reach(SPAN - 0.004), negative=scale_for_reach(SPAN - 0.004)),
     "reach_past": Diode(positive=scale_for_reach(SPAN + 0.004), negative=scale_for_reach(SPAN + 0.004)),
     "no_capacitor": Diode(capacitance=0),
+    "coupled_to_vgnd": Diode(coupling=COUPLING),
     # the slope at the negative end is steeper than at vgnd, as at the cold corners
     "turning_end": Diode(turn=2.7e-4),
 }
@@ -320,6 +327,14 @@ def test_capacitance(results):
     figures = results["symmetric"].figures
     assert figures["c_v1_ff"] == pytest.approx(CAPACITANCE * 1e15, rel=0.02)
     assert results["offset_positive"].figures["c_v1_ff"] == pytest.approx(CAPACITANCE * 1e15, rel=0.02)
+
+
+def test_capacitance_coupled_to_vgnd(results):
+    # the replica moves vgnd through the coupling, and the negative slope must
+    # not turn that motion into capacitance on v1
+    figures = results["coupled_to_vgnd"].figures
+    assert figures["c_v1_ff"] == pytest.approx((CAPACITANCE + COUPLING) * 1e15, rel=0.02)
+    assert figures["slope_inner"] == pytest.approx(results["symmetric"].figures["slope_inner"], rel=SLOPE)
 
 
 def test_missing_capacitance_fails(results):
