@@ -149,9 +149,11 @@ let e_neg_mv = e_neg * 1e3
 let asym_mv = e_pos_mv + e_neg_mv
 print passes slope_outer e_pos_mv e_neg_mv asym_mv
 
-* capacitance on v1 at vgnd
+* capacitance on v1 with vgnd at ac ground. The drive follows vgnd, which
+* the cell moves through the replica, so the admittance is taken over
+* v1 - vgnd and that motion does not read as capacitance.
 ac lin 1 100k 100k
-let yv1 = -i(vi) / v(v1)} \
+let yv1 = -i(vi) / (v(v1) - v(vgnd))} \
     [capacitance c_v1_ff yv1 {imaginary part of the admittance of v1 at 100 kHz is not positive and finite}] \
     {print c_v1_ff
 .endc}] \n]
