@@ -67,7 +67,7 @@ def nres_log(asym=1.3132686497, notes=()):
     figures = {
         "idd_ua": 3.6431679174, "vgnd_v": 0.60309671384, "slope_inner": -5.367030608, "estimate_pos_mv": 62.069864696,
         "estimate_neg_mv": -61.47853868, "passes": 3.0, "slope_outer": -2.604423725, "e_pos_mv": 61.108703142,
-        "e_neg_mv": -59.79543449, "asym_mv": asym, "c_v1_ff": 1021.3032034,
+        "e_neg_mv": -59.79543449, "asym_mv": asym, "c_v1_ff": 767.1485544,
     }
     return log_text(figures, notes)
 
@@ -325,7 +325,7 @@ def test_nres_table(run_folder, tmp_path):
     figures = ota_figures.load_nres(tmp_path / "nres.csv")
     assert list(figures) == ota_figures.CORNERS + ota_figures.SAMPLE_LINES
     assert figures["ff_hot"] == {"slope_inner": -5.36703, "slope_outer": -2.60442, "e_pos_mv": 61.1087,
-                                 "e_neg_mv": -59.7954, "asym_mv": 1.31327, "c_v1_ff": 1021.3, "idd_ua": 3.64317,
+                                 "e_neg_mv": -59.7954, "asym_mv": 1.31327, "c_v1_ff": 767.149, "idd_ua": 3.64317,
                                  "vgnd_v": 0.603097}
     for name in ota_figures.SAMPLE_LINES:
         assert figures[name] == {"asym_mean_mv": pytest.approx(1.0, abs=1e-9),
@@ -355,7 +355,7 @@ def test_nres_log_without_capacitance(run_folder, tmp_path):
 @pytest.mark.parametrize("value", ["1.0.2e3", "nan", "inf", "", "fF"])
 def test_nres_garbled_capacitance(run_folder, tmp_path, value):
     log = run_folder / "spec" / "nres" / "ss_cold" / "run.log"
-    log.write_text(log.read_text().replace("c_v1_ff = 1.0213032034e+03", f"c_v1_ff = {value}"))
+    log.write_text(log.read_text().replace("c_v1_ff = 7.6714855440e+02", f"c_v1_ff = {value}"))
     refused(run_folder, tmp_path, "nres/ss_cold/run.log:13:")
 
 
