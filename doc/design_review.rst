@@ -71,7 +71,7 @@ Findings
        it finds.
      - The study's report, and a row that needs ``orbit.double_scroll`` = 1 in each of 30 mismatch samples at
        ``tt``.
-     - The study scans s and the joint directions (``make study`` at 064aea8, Study, section Design centre).
+     - The study scans s and the joint directions (``make study`` at 4783cbc, Study, section Design centre).
        The offsets are split into a window part and a current part, and the range rows of OTA B, R and G hold
        each mismatch sample's range against the swing (Study, sections Offsets and Targets). Open for the
        orbit row, stage 4.
@@ -302,10 +302,10 @@ S5 come from the cells, S6 to S8 from the change.
        follow from the servo's range and the state swings.
      - The design-centre study's Monte Carlo with and without cancellation, the ``servo`` testbench, and the
        row that needs ``orbit.double_scroll`` = 1 in each of 30 mismatch samples at ``tt``.
-     - covered in the model by ``make study`` at 064aea8 at all five corners, 30 samples each, without
+     - covered in the model by ``make study`` at 4783cbc at all five corners, 30 samples each, without
        cancellation, with the slow servo alone and with the auto-zero and servo (Study, section Offset
-       cancellation). The auto-zero does not keep every sample at any corner but ``ff_hot`` (listed under
-       the study's budget). Open for the circuit, stages 3 and 4.
+       cancellation). The auto-zero does not keep every sample at any corner (listed under the study's
+       budget). Open for the circuit, stages 3 and 4.
    * - S2. The gyrator OTAs set the inductor's loss themselves.
      - With 1/Q about 4.2/A - phi, the gains of OTA G (167 at ``ss_cold``, about 700 at the hot corners) and
        12 mrad to 18 mrad of loop lag make the port active at ``tt`` and at both hot corners without the loss
@@ -332,7 +332,7 @@ S5 come from the cells, S6 to S8 from the change.
      - That figure of the ``nres`` testbench, and the model agreement study.
      - The study draws C1 smaller by the capacitance that the ``nres`` testbench measures on v1 after
        extraction at each corner, with estimates of the other cells, the route and the load, and does the
-       same for v2 and v3 (``make study`` at 064aea8, Study, section Capacitances). Open for the agreement,
+       same for v2 and v3 (``make study`` at 4783cbc, Study, section Capacitances). Open for the agreement,
        stage 5.
    * - S5. The PMOS fold sets the output conductance at the cold corners.
      - The source margin that follows absolute temperature leaves the PMOS sources 0.11 V at ``ss_cold``, so
@@ -353,7 +353,7 @@ S5 come from the cells, S6 to S8 from the change.
      - A proportional-integral fast mode, with a proportional conductance above gA + gB from the same sense
        path, and an auto-zero phase of at least 25 tank periods.
      - The fast-mode settling row of the ``servo`` testbench, and the ``startup`` testbench.
-     - shown in the model by ``make study`` at 064aea8 and ``tests/test_model.py``: a pole in the right half
+     - shown in the model by ``make study`` at 4783cbc and ``tests/test_model.py``: a pole in the right half
        plane with the integrator alone and a stable one with the proportional-integral mode (Study, section
        Offset cancellation). Open for the circuit, stages 3 and 4.
    * - S7. The sense OTA's offset alone can push a sample past the escape edge.
@@ -365,7 +365,7 @@ S5 come from the cells, S6 to S8 from the change.
        offset enters the study's Monte Carlo.
      - An offset row of the ``servo`` testbench over 30 samples at every corner.
      - in the model's Monte Carlo with OTA R's measured offset as the sense offset at every corner, and in a
-       sweep of the sense offset (``make study`` at 064aea8, Study, section Offset cancellation). No sense
+       sweep of the sense offset (``make study`` at 4783cbc, Study, section Offset cancellation). No sense
        offset from 1 mV up keeps every sample at ``ss_cold``, so the target is open (listed under the
        study's budget). Open for the ``servo`` row, stage 3.
    * - S8. A slow servo of 500 periods cannot be measured in a 400-period orbit testbench.
@@ -376,7 +376,7 @@ S5 come from the cells, S6 to S8 from the change.
        ``servo`` testbench. ``servo_residual`` is the mean correction over the last quarter of the run
        against the auto-zero value, in units of E.
      - The ``orbit`` testbench and its ``servo_residual`` figure.
-     - the study keeps 50 periods and shows 25 to 200 periods in the model (``make study`` at 064aea8).
+     - the study keeps 50 periods and shows 25 to 200 periods in the model (``make study`` at 4783cbc).
        Open for the ``orbit`` testbench, stage 4.
 
 The review's own probes found three points sound. The auto-zero's correction equals minus the sum of the offset
@@ -458,10 +458,11 @@ hand and with single-device and single-stage runs (M7 to M11).
      - open, stages 3 and 4
    * - M4. C1 is drawn from the ``nres`` testbench, which sees only part of the load on v1.
      - v1 also carries the port of the floating resistor, the servo's sense input and correction output, the
-       reset switch and the route to C1. These add about 0.25 pF to 0.45 pF on the schematic, or 0.4 pF to
-       0.7 pF at the extraction ratio of 1.63 seen in the ``nres`` testbench. On a C1 of about 4 pF that leaves
-       alpha 9 % to 15 % low, and the model lost every hot-corner sample with alpha 17 % low. A drawn C1 of
-       about 2.3 pF in 0.5 pF units also changes in steps of 12 %.
+       reset switch and the route to C1. These add about 0.25 pF to 0.45 pF on the schematic, or 0.37 pF to
+       0.66 pF at the extraction ratio of 1.47 seen in the ``nres`` testbench (767 fF over 522 fF at ``tt``,
+       commit 6fdeaee). On a C1 of about 4 pF that leaves alpha 8 % to 14 % low, and the model lost every
+       hot-corner sample with alpha 17 % low. A drawn C1 of about 2.3 pF in 0.5 pF units also changes in steps
+       of 12 %.
      - serious
      - C1 is drawn from the sum of the measured port capacitances of every cell on v1 and of the route. Alpha
        becomes a row, measured by an AC run of the extracted ``arkos_chua`` at every corner. The unit of C1
@@ -518,7 +519,7 @@ hand and with single-device and single-stage runs (M7 to M11).
      - The q rows of the ``gyrator`` testbench (the specification's lower row and an upper row at the
        circuit's edge less a margin), and the transistor-level orbit testbench at every corner.
      - open. The study's search holds the double scroll from Q = 20 to 1.2 times the largest corner Q and
-       gives the window in 1/Q that the gyrator must hold (``make study`` at 064aea8, Study, section Design
+       gives the window in 1/Q that the gyrator must hold (``make study`` at 4783cbc, Study, section Design
        centre). The lower and upper q rows of the ``gyrator`` testbench and the transistor-level orbit
        testbench at every corner are to cover it (stage 3).
    * - M9. A flipped voltage follower puts a mirror back into the path of OTA G.

@@ -8,16 +8,17 @@ cells. The model also holds the reset phases and the offset servo, and the same
 orbit classifier that the ``orbit`` testbench will use decides whether a run is
 a double scroll.
 
-The study reads four tables written from the sign-off run at commit 5681007:
+The study reads three tables written from the sign-off run at commit 6fdeaee,
 ``model/ota_figures.csv`` (the OTAs at every corner and over 30 mismatch
 samples), ``model/nres_figures.csv`` (``arkos_nres`` after extraction,
-including the capacitance on v1), ``model/cell_figures.csv`` (cell areas) and
-``model/offset_split.csv`` (the two parts of every OTA offset, written by
-``benches/offset_split.py`` on the netlists of that run). It also reads the MIM
-capacitor parameters of the kit's ``nom``, ``high`` and ``low`` sections and
-the capacitor corner of each corner from the specification. Every figure of
-this chapter comes from one run of ``make study`` at commit 064aea8 on
-2026-12-24, which took 531 s of wall time on a machine with 8 cores, of which
+including the capacitance on v1) and ``model/cell_figures.csv`` (cell areas),
+and a fourth, ``model/offset_split.csv`` (the two parts of every OTA offset),
+which ``benches/offset_split.py`` wrote on the netlists of the sign-off run at
+commit 5681007. The cells are the same in both runs. The study also reads the
+MIM capacitor parameters of the kit's ``nom``, ``high`` and ``low`` sections
+and the capacitor corner of each corner from the specification. Every figure
+of this chapter comes from one run of ``make study`` at commit 4783cbc on
+2026-12-25, which took 920 s of wall time on a machine with 8 cores, of which
 the model uses one. The results are in ``doc/study/results.json``, and the
 tables below are written from it by ``model/study_tables.py`` into
 ``doc/study/tables``. Figures quoted from other runs name their own.
@@ -163,7 +164,7 @@ alpha at ``ff_hot`` from the node totals by hand.
 
 At ``ss_cold`` the MIM capacitance is at its ``high`` section (2.23 fF/um2)
 and at ``ff_hot`` at ``low`` (1.78 fF/um2), while the parasitics on v1, about
-two fifths of its total, keep their own values. Alpha therefore moves with the
+three tenths of its total, keep their own values. Alpha therefore moves with the
 capacitor corner.
 
 .. include:: study/tables/ratios.rst
@@ -215,9 +216,11 @@ distance left breaking a tie.
 
 .. include:: study/tables/finalists.rst
 
-The finalist that kept the most samples has a window of Q that ends at 30,
-below 1.2 times its largest corner Q, so it was not chosen. The centre chosen
-keeps the double scroll only 1 % from its edge in beta.
+The two finalists that kept more samples than the centre have windows of Q
+that end at 30 and 34, below 1.2 times their largest corner Q, so they were not
+chosen. The centre is also the finalist with the most distance left after the
+corners. Its nearest edge lies in s, at 0.025 on either side, and along the
+parameters at 3 % (alpha against beta, and a with b).
 
 .. include:: study/tables/centre.rst
 
@@ -259,12 +262,10 @@ Error budget.
 .. include:: study/tables/corners.rst
 
 The sense offset of one sigma of the stand-in (OTA R's measured offset) leaves
-s of about (1 + a) times that offset after the auto-zero, which at ``tt`` and
-``ss_cold`` takes the orbit out of the double scroll. Opened from the release
-point with no offset, the circuit runs a double scroll at every corner but
-``ff_hot``, where it settles on a periodic orbit of one turn a visit. Started
-from the auto-zero, ``ff_hot`` keeps every Monte Carlo sample (section Offset
-cancellation), so at that corner the orbit depends on where it starts.
+s of about (1 + a) times that offset after the auto-zero, which at ``ss_cold``
+takes the orbit out of the double scroll with either bias, and at ``ff_hot``
+with the stand-in bias. Opened from the release point with no offset, the
+circuit with the bias target runs a double scroll at every corner.
 
 Offsets
 -------
@@ -330,18 +331,20 @@ from the detector gain that the model measures at the centre.
 
 Without cancellation few samples survive at any corner, and the slow servo
 alone cannot bring back a sample that has already left for the outer cycle.
-With the auto-zero and the servo every sample survives at ``ff_hot``, while
-``ss_cold`` is the weakest corner. The residual s is taken over the samples
+With the auto-zero and the servo most samples survive at every corner but
+``ss_cold``, which keeps a third of them. The residual s is taken over the samples
 that kept the double scroll, because the correction of a sample that left has
 no meaning.
 
-A sweep of the sense offset shows that the sense stage is not what limits the
-cold corner: ``ss_cold`` loses most samples even at 1 mV, while ``tt`` and
-``fs_cold`` keep nearly all of them up to 5 mV. A sweep of the leakage on Cs at
-``ff_hot``, charging and discharging, keeps every sample up to 100 pA and loses
-most at 200 pA, about what a minimum ``nfet_01v8_lvt`` switch leaks at that
-corner (Design review, section Review of matching, parasitics and the changes
-after the probes). The switches on Cs must therefore leak well under that.
+A sweep of the sense offset shows that the sense stage alone does not set the
+losses at the cold corner. ``ss_cold`` loses samples at every sense offset
+from 1 mV to 8 mV, most of them at 1 mV, while ``tt`` and ``fs_cold`` keep
+nearly all of them. A sweep of the leakage on Cs at ``ff_hot``, charging and
+discharging, keeps every sample at 34 pA and 50 pA, fewer without leakage,
+and none at 200 pA, about what a minimum ``nfet_01v8_lvt`` switch leaks at
+that corner (Design review, section Review of matching, parasitics and the
+changes after the probes). The switches on Cs must therefore leak well under
+200 pA. Why a small leakage keeps more samples than none was not looked into.
 
 .. include:: study/tables/sweeps.rst
 
@@ -363,29 +366,27 @@ the residual s after the auto-zero, at the worst corner, over the window of s.
 .. include:: study/tables/budget.rst
 
 The largest drift is that of alpha, because the MIM capacitors follow the
-capacitor corner and the parasitics on v1 do not (section Capacitances). With
-the nearest edge 1 % away, the budget does not close, and the row
+capacitor corner and the parasitics on v1 do not (section Capacitances). The
+nearest edge is in s, so the mismatch after the cancellation takes many times
+the distance, the budget does not close, and the row
 ``design:miss:study_budget`` stays in ``signoff/pending``. Three attempts are
 recorded by this run:
 
-1. The finalist with the greatest distance left after the corners
-   (alpha 13.52, beta 18.72, a -1.404, b -0.528). Its detector gain is low
-   against the noise of the detector's mean over a chaotic orbit, and the slow
-   servo wanders out of the window of s. It keeps less than half of the
-   samples (table of finalists).
+1. The finalist with the greatest distance left after the corners. In this
+   run it is the centre above.
 2. The choice among the finalists by the auto-zero Monte Carlo, with the
-   window of Q required to hold. This is the centre above. It keeps most
-   samples at ``ff_hot``, ``fs_cold``, ``tt`` and ``sf_hot``, and few at
+   window of Q required to hold. It gives the same centre, which keeps most
+   samples at ``fs_cold``, ``tt``, ``sf_hot`` and ``ff_hot`` and a third at
    ``ss_cold``.
 3. Longer slow time constants at this centre, from 25 to 200 periods (section
    Offset cancellation). They lower the ripple but keep no more samples.
 
-The finalist that kept the most samples over the corners fails the window of
-Q, which would bring back the problem of finding M8. A closer look at the
+The finalists that kept more samples over the corners fail the window of Q,
+which would bring back the problem of finding M8. A closer look at the
 ``ss_cold`` samples, a detector that is less sensitive to long dwells on one
-scroll, and a centre with more room in beta are left for the transistor-level
-orbit of the next stage, which the design review requires before a centre
-counts (finding M6).
+scroll, and a centre with a wider window of s are left for the
+transistor-level orbit of the next stage, which the design review requires
+before a centre counts (finding M6).
 
 Effects outside equations (1) and (2)
 -------------------------------------
@@ -414,7 +415,7 @@ OTA R as built has about twice the gR that the centre asks for
 (Transconductors, section Measured figures), so the floating resistor
 ``arkos_res`` needs its own sizing. The swing of v3 at OTA D's input is the
 peak inductor current z E gR over gd (design review, finding M1), and it sets
-the range that OTA G must hold. The loss transconductor is about 0.3 uA/V, a
+the range that OTA G must hold. The loss transconductor is about 0.28 uA/V, a
 quarter of OTA G's tail on the same bias with a longer resistor, so that it
 follows G over the corners.
 
@@ -435,7 +436,8 @@ The correction range is 4 sigma of the offset current, taken at the corner
 where it is largest. The sense offset row is empty because no sense offset
 from 1 mV up keeps every sample at ``ss_cold`` (section Offset cancellation).
 The swept leakage is the largest at which 30 of 30 samples survive at
-``ff_hot``. The estimates beside the swept values are one third of the window
+``ff_hot`` with every smaller leakage of the sweep, and the row is empty
+because without leakage fewer survive. The estimates beside the swept values are one third of the window
 of s over the magnitude of 1 + a in units of E at -40 C (sense offset), and
 one third of that window times E, the slow sense transconductance and the
 detector gain (leakage).
@@ -451,8 +453,8 @@ Every OTA keeps its own supply rows, OTA G its 14 uA. The estimate at
 The area budget counts the capacitor array (C1, C2, C3, Cs and a vgnd bypass
 of 5 pF in one array of 6 um units with 0.84 um spacing and one ring of
 dummies), the measured cell areas, and a fifth of the total for routing. No
-circuit lies under the MIM array (design review, finding M2). The budget
-closes only just.
+circuit lies under the MIM array (design review, finding M2). The estimate
+lies just above the specification's limit, so the budget does not close.
 
 Running the study
 -----------------
