@@ -46,7 +46,7 @@ Cells
    * - ``arkos_ota_g``
      - as ``arkos_ota_b``, own sizes
      - OTA C and OTA D of the gyrator
-     - built (stage 1)
+     - built (stage 1), fails the ratio row as a pair, resized in stage 3
    * - ``arkos_nres``
      - OTA A and OTA B, inputs on v1 and vgnd, outputs on v1
      - Chua diode
