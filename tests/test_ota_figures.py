@@ -1,6 +1,7 @@
 import json
 import math
 import os
+import re
 import shutil
 import subprocess
 import sys
@@ -355,7 +356,9 @@ def test_nres_log_without_capacitance(run_folder, tmp_path):
 @pytest.mark.parametrize("value", ["1.0.2e3", "nan", "inf", "", "fF"])
 def test_nres_garbled_capacitance(run_folder, tmp_path, value):
     log = run_folder / "spec" / "nres" / "ss_cold" / "run.log"
-    log.write_text(log.read_text().replace("c_v1_ff = 7.6714855440e+02", f"c_v1_ff = {value}"))
+    text, count = re.subn(r"^c_v1_ff = .*$", f"c_v1_ff = {value}", log.read_text(), flags=re.M)
+    assert count == 1
+    log.write_text(text)
     refused(run_folder, tmp_path, "nres/ss_cold/run.log:13:")
 
 

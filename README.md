@@ -41,7 +41,7 @@ Other targets:
 | `make antenna` | Magic's antenna check on every layout |
 | `make sim BENCH=ota_b CORNER=tt` | one bench deck in plain ngspice at one corner, without sign-off |
 | `make simdeck BENCH=ota_b CORNER=tt` | writes the deck that `make sim` runs (`build/sim/BENCH_CORNER/deck.spice`) and stops |
-| `make study` | the design-centre study (`model/study.py`), outside CI, 920 s of wall time at commit 4783cbc: writes `doc/study/results.json` and the plots, then the chapter's tables in `doc/study/tables` (`model/study_tables.py`) |
+| `make study` | the design-centre study (`model/study.py`), outside CI (its last run and run time are in chapter Study): writes `doc/study/results.json` and the plots, then the chapter's tables in `doc/study/tables` (`model/study_tables.py`) |
 | `make clean` | removes `build/` |
 
 A layout is built by running `cells/NAME/layout.tcl` in Magic in batch mode from the repository root. Each OTA cell script calls the shared driver `scripts/ota_layout.tcl` with its folder, which reads `sizes.tcl` and writes `build/layout/NAME.gds`. The script of `arkos_nres` draws its two OTAs and the top itself and uses the same driver's batch wrapper (`write_layout`) to write the cell. Netlists and bench decks are written by `scripts/netlist.sh` through xschem. Each output has its own file, so `make -j` is safe.
